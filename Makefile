@@ -1,0 +1,58 @@
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+LEAF_CELLS := savtx_opamp savtx_refdev savtx_manifold_row savtx_swbias savtx_unit_sw
+NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
+TYPED := spice/savtx_srcarray.spice spice/savtx_swarray.spice
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists typed demo test unit signoff clean
+
+all: netlists typed decoder
+
+# LEAF CELLS FROM XSCHEM
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	mkdir -p build/xschem $(HOME)/.xschem
+	rm -f $@
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem $*.sch
+	test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# TYPED-OUT NETLISTS
+typed: $(TYPED)
+
+spice/savtx_srcarray.spice: spice/gen_srcarray.tcl
+	tclsh $< > $@.tmp && mv $@.tmp $@
+
+spice/savtx_swarray.spice: spice/gen_swarray.tcl
+	tclsh $< > $@.tmp && mv $@.tmp $@
+
+# DECODER
+include rtl/decoder.mk
+
+# RUNS
+demo: all
+	signoff sim signoff/savtx.toml dac --corner tt
+
+unit:
+	tclsh tests/all.tcl
+
+test: all unit
+	git diff --exit-code -- $(TYPED)
+	status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench measure static.tcl]
+source [file join $root tests synthetic.tcl]
+
+# Static sweep of 127 units of 10 uA into two 200 ohm loads; errors maps a unit to its
+# relative error, swap puts the units on the other side.
+proc static_rows {errors {swap 0}} {
+    set rows {}
+    for {set code 0} {$code < 128} {incr code} {
+        set on 0.0
+        set off 0.0
+        for {set unit 0} {$unit < 127} {incr unit} {
+            set current [expr {10e-6 * (1.0 + ([dict exists $errors $unit] ? [dict get $errors $unit] : 0.0))}]
+            if {$unit < $code} {
+                set on [expr {$on + $current}]
+            } else {
+                set off [expr {$off + $current}]
+            }
+        }
+        if {$swap} {
+            lassign [list $off $on] on off
+        }
+        lappend rows [list $code $code [expr {200.0 * $on}] [expr {200.0 * $off}] [expr {$on + $off}]]
+    }
+    return $rows
+}
+
+proc run_static {rows} {
+    set folder [tcltest::makeDirectory static_run]
+    synthetic::write [file join $folder static.txt] {v-sweep code v(outp) v(outn) i(vsso)} $rows
+    set output [exec tclsh [file join $::root bench measure static.tcl] $folder]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+test static-ideal-1 {ideal units: no error, 1.27 mA both ways} -body {
+    set figures [run_static [static_rows {}]]
+    list [expr {[dict get $figures dnl_lsb] < 1e-6}] [expr {[dict get $figures inl_lsb] < 1e-6}] \
+        [format %.4f [dict get $figures ifs_ma]] [format %.4f [dict get $figures ifs_zero_ma]]
+} -result {1 1 1.2700 1.2700}
+
+test static-dnl-1 {one unit 30 % high gives DNL 0.3 at its code, less the LSB it adds} -body {
+    set figures [run_static [static_rows {64 0.3}]]
+    set expected [expr {1.3 * 127 / 127.3 - 1}]
+    expr {abs([dict get $figures dnl_lsb] - $expected) < 1e-4}
+} -result 1
+
+test static-inl-1 {a row of 16 units 2 % high bows the curve} -body {
+    set errors {}
+    for {set unit 48} {$unit < 64} {incr unit} {
+        dict set errors $unit 0.02
+    }
+    set figures [run_static [static_rows $errors]]
+    # end-point INL at code 64: 16 * 0.02 * (1 - 64/127) LSB, with the LSB grown by 0.32/127
+    set lsb [expr {(127 + 0.32) / 127.0}]
+    set expected [expr {(64 + 0.32) / $lsb - 64}]
+    expr {abs([dict get $figures inl_lsb] - $expected) < 1e-3}
+} -result 1
+
+test static-dnl-2 {the worst DNL of two, in either order} -body {
+    set first [run_static [static_rows {20 -0.45 100 0.2}]]
+    set second [run_static [static_rows {20 0.2 100 -0.45}]]
+    list [format %.2f [dict get $first dnl_lsb]] [format %.2f [dict get $second dnl_lsb]]
+} -result {0.45 0.45}
+
+test static-sign-1 {swapped outputs give a negative full scale} -body {
+    set figures [run_static [static_rows {} 1]]
+    list [format %.4f [dict get $figures ifs_ma]] [format %.4f [dict get $figures ifs_zero_ma]]
+} -result {-1.2700 -1.2700}
+
+test static-off-1 {an off switch that leaks 4 % shows in the full scale} -body {
+    set rows {}
+    foreach row [static_rows {}] {
+        lassign $row sweep code outp outn total
+        set leak [expr {0.04 * ($outp - $outn) / 2.0}]
+        lappend rows [list $sweep $code [expr {$outp - $leak}] [expr {$outn + $leak}] $total]
+    }
+    set figures [run_static $rows]
+    format %.4f [dict get $figures ifs_ma]
+} -result 1.2192
+
+test static-missing-1 {a sweep with a code missing fails} -body {
+    run_static [lreplace [static_rows {}] 50 50]
+} -returnCodes error -match glob -result {*expected 128 codes*}
+
+test static-missing-2 {codes out of order fail} -body {
+    set rows [static_rows {}]
+    set swapped [lreplace $rows 10 11 [lindex $rows 11] [lindex $rows 10]]
+    run_static $swapped
+} -returnCodes error -match glob -result {*out of order*}
+
+test static-missing-3 {no record fails} -body {
+    set folder [tcltest::makeDirectory static_none]
+    file delete -force {*}[glob -nocomplain [file join $folder *]]
+    exec tclsh [file join $root bench measure static.tcl] $folder
+} -returnCodes error -match glob -result {*cannot read*}
+
+test static-garbled-1 {a missing column fails} -body {
+    set folder [tcltest::makeDirectory static_garbled]
+    synthetic::write [file join $folder static.txt] {v-sweep code v(outp) v(outn)} \
+        [lmap row [static_rows {}] {lrange $row 0 3}]
+    exec tclsh [file join $root bench measure static.tcl] $folder
+} -returnCodes error -match glob -result {*no column i(vsso)*}
+
+cleanupTests
