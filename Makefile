@@ -12,7 +12,7 @@ TYPED := spice/savtx_srcarray.spice spice/savtx_swarray.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists typed demo test unit signoff clean
+.PHONY: all netlists typed schematics demo test unit signoff clean
 
 all: netlists typed decoder
 
@@ -25,6 +25,12 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem $*.sch
 	test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# TYPED-OUT SCHEMATICS
+# The leaf schematics are typed out by short scripts and committed; this remakes them in place.
+schematics:
+	cd xschem && tclsh gen_unit_sw.tcl savtx_unit_sw.sch
+	cd xschem && python3 gen_bias_cells.py
 
 # TYPED-OUT NETLISTS
 typed: $(TYPED)
@@ -46,7 +52,8 @@ unit:
 	tclsh tests/all.tcl
 
 test: all unit
-	git diff --exit-code -- $(TYPED)
+	$(MAKE) -B schematics typed
+	git diff --exit-code -- $(TYPED) xschem
 	status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \

@@ -5,7 +5,8 @@ DECODER_SO := build/decoder/savtx_decoder_cosim.so
 decoder: $(DECODER_SO)
 
 # vlnggen works in the current folder and names the library after the first .v source, so the
-# wrapper goes first. It quits with status 0 even when Verilator fails: test the library instead.
+# wrapper goes first. It quits with status 0 even when Verilator fails, so the rule checks that the
+# library was written.
 $(DECODER_SO): $(DECODER_RTL) rtl/decoder.mk
 	rm -rf build/decoder
 	mkdir -p build/decoder

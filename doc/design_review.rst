@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given
+only the requirements and the plan. A second reading of the plan followed later. Every finding
+below was worked through against the kit or the plan before it was accepted. The last column names
+the test or run in this project that covers the case; where that part is not built yet, the case is
+on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An NMOS pass device into RSET cannot hold RSET at 0.40 V at ss_cold, because the
+       pfet_01v8 mirror diode above it needs about 1.45 V. IREF falls to about 22 uA.
+     - blocker
+     - The op-amp drives the gate of a cascoded reference PMOS whose drain feeds RSET
+       (savtx_ref, savtx_refdev). A PMOS copy feeds the shared NMOS diode for VBN and VBNC.
+     - ``fullscale`` at every corner; the static bench prints the reference's operating point
+       (``vbpref_v``, ``rset_v``, ``iref_ua``) at each corner, ss_cold included.
+   * - 2
+     - Cascodes and switches of pfet_01v8 leave about 0.2 V for source and cascode at ss_cold.
+     - serious
+     - Cascodes, switches and the unit sources are pfet_01v8_lvt. The sources are lvt too,
+       because a pfet_01v8 source puts VBP near 0.2 V at ss_cold, below what a cascoded NMOS
+       mirror output needs.
+     - ``static`` and ``dac`` at ss_cold; the static bench prints ``vsd_src_v``, ``vsd_cas_v``
+       and ``vsd_sw_v`` at code 127.
+   * - 3
+     - A low driver rail VSWL cannot be made at ss_cold and cannot sink the gate charge of a
+       full-scale step, so settling fails.
+     - serious
+     - The drivers swing between VSSD and VSWH. VSWH comes from savtx_swbias with MIM
+       decoupling and has its own line in the settling budget.
+     - ``settle`` at every corner; the dac bench prints ``vswh_droop_mv`` and saves VSWH and one
+       cell's S.
+   * - 4
+     - The latches close on CLK's rise while the decoder launches on the same edge, so new data
+       can pass a latch before it closes.
+     - serious
+     - The decoder runs on DCLK, CLK delayed by kit delay cells inside savtx_core.
+     - ``works`` and ``settle`` at ff_hot; the dac bench prints ``hold_ns``.
+   * - 5
+     - RA of row 0 tied low gives no output for codes 1 to 15.
+     - serious
+     - RA of row 0 is tied to VDDL; RB of row 7 and CB of column 15 to VSSD.
+     - ``dnl`` and ``works_tt``; the static sweep steps through every code from 0 to 16.
+   * - 6
+     - A reference loop designed for 60 degrees overshoots a VREF step by about 9 %, against 5 %.
+     - serious
+     - The loop is designed for at least 70 degrees at every corner and temperature, with its
+       crossover at or below 1 MHz.
+     - ``stability`` and ``refstep`` at -40, 27 and 85 C at every corner.
+   * - 7
+     - An uncascoded manifold mirror whose output drain moves with the row diode shifts full scale
+       by 2 to 8 % across corners.
+     - serious
+     - Cascoded NMOS mirror outputs from a shared cascoded diode.
+     - ``fullscale`` at every corner.
+   * - 8
+     - Bench windows tied to the code period rather than the retiming edge misjudge a DAC that
+       settles in 30 ns.
+     - serious
+     - Windows end at the next falling edge; settling is judged against the mean of the last
+       2 ns of a 4-period hold; ``ifs_ma`` is read at VSSO.
+     - ``tests/dac.test``, ``tests/static.test``, ``tests/ripple.test`` and
+       ``tests/wave.test``: known answers, both orders, garbled and missing input.
+   * - 9
+     - The full-scale budget left out the shared reference devices and the op-amp's systematic
+       offset.
+     - minor
+     - Shared devices at least 4 times a row device; systematic offset at most 0.5 mV.
+     - ``fullscale_mc``.
+   * - 10
+     - A ``.tran`` with a 10 ps TSTEP takes hours for the whole DAC.
+     - serious
+     - TSTEP of 0.5 ns or more in every deck.
+     - The CPU time of each dac run in signoff's log.
+   * - 11
+     - CODE has no defined launch edge. A modem launching on CLK's rise races DCLK, so the
+       decoder can register a half-scale error.
+     - serious
+     - CODE is launched on CLK's falling edge and sampled at DCLK's rise, half a period later.
+       The dac bench launches it so.
+     - The dac bench's code sequence. The decoder's input constraints from CLK belong to the
+       flow, which is not built yet (pending).
+   * - 12
+     - A start-up figure measured against the current's own final value passes a reference that
+       never starts.
+     - serious
+     - ``ready_us`` is measured against VREF/RSET (40 uA), and the startup run fails when the
+       current never comes within 1 % of it.
+     - ``startup`` at every corner and temperature; ``tests/startup.test``.
+   * - 13
+     - ``ifs_ma`` read as the VSSO current is the same at every code, so neither a leaky off
+       switch nor swapped outputs would show.
+     - serious
+     - ``ifs_ma`` is the VSSO current times (VOUTP - VOUTN) / (VOUTP + VOUTN) at code 127, with
+       its sign. ``ifs_zero_ma`` takes the same at code 0 with the sign reversed, and the
+       project's row ``fullscale_zero`` holds it to the same limits.
+     - ``fullscale`` and ``fullscale_zero``; ``tests/static.test``.
+   * - 14
+     - An NMOS source follower cannot make VSWH at ss_cold: 1.15 V at its source leaves about
+       0.47 V of gate drive from a 1.62 V supply.
+     - serious
+     - VSWH is made by a pfet_01v8_lvt follower with a pull-up current from VDDA.
+     - ``settle`` and ``works`` at ss_cold; the dac bench prints ``vswh_droop_mv``.

@@ -1,0 +1,5 @@
+.subckt savtx_ref VDDA VSSA VREF RSET VBN VBNC
+* RSET on the non-inverting input: the reference PMOS inverts, so the loop is negative
+xamp VDDA VSSA RSET VREF VBPREF savtx_opamp
+xdev VDDA VSSA VBPREF RSET VBN VBNC savtx_refdev
+.ends savtx_ref

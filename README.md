@@ -1,0 +1,59 @@
+# Savtx
+
+Savtx is a 7-bit, 20 MS/s unary current-steering DAC on SKY130 for the I or Q baseband path of a
+low-IF transmitter. 127 unit sources of 10 uA sit in an 8 by 16 array whose last site is a dummy.
+Row and column thermometer codes meet in local decode in every cell, and a retiming latch ahead of
+each cell's PMOS switch pair makes every cell switch on the falling edge of the clock. The full
+scale of 1.27 mA is steered into two 200 ohm poly loads, so each side swings from 0 to 254 mV into
+2 pF of filter input. It runs from 1.62 to 1.98 V over -40 to 85 C.
+
+```
+CLK --+--> clock tree (VDDL) ------------------------------> CLKL0..7: 127 latches
+      +--> kit delay cells --> DCLK
+CODE[6:0] --> savtx_decoder (SystemVerilog, registers on DCLK)
+                 | RT[7:1], CT[15:1]
+                 v kit buffers (buf_4, VCCD)
+   127 x savtx_unit_sw: local decode -> latch -> drivers (VSWH..VSSD) -> PMOS pair
+                 ^ S0..S126                                  | OUTP, OUTN
+   savtx_srcarray: 8 x 16 cascoded PMOS sources              v 2 x 200 ohm res_high_po to VSSO
+                 ^ VBP0..7, VBC0..7
+   savtx_manifold_row x 8 <-- VBN, VBNC <-- savtx_ref (op-amp regulating the reference PMOS into RSET)
+   savtx_swbias --> VSWH
+```
+
+## Results
+
+@RESULTS@
+
+## Blocks
+
+| Block | Source | Bench |
+|---|---|---|
+| op-amp | [xschem/savtx_opamp.sch](xschem/savtx_opamp.sch) | [bench/loop.sp](bench/loop.sp) |
+| reference devices | [xschem/savtx_refdev.sch](xschem/savtx_refdev.sch) | [bench/refstep.sp](bench/refstep.sp) |
+| reference loop | [spice/savtx_ref.spice](spice/savtx_ref.spice) | [bench/startup.sp](bench/startup.sp) |
+| manifold row | [xschem/savtx_manifold_row.sch](xschem/savtx_manifold_row.sch) | [bench/static.sp](bench/static.sp) |
+| switch bias | [xschem/savtx_swbias.sch](xschem/savtx_swbias.sch) | [bench/dac.sp](bench/dac.sp) |
+| unit switch cell | [xschem/savtx_unit_sw.sch](xschem/savtx_unit_sw.sch) | [bench/dac.sp](bench/dac.sp) |
+| source array | [spice/savtx_srcarray.spice](spice/savtx_srcarray.spice) (typed out by [spice/gen_srcarray.tcl](spice/gen_srcarray.tcl)) | [bench/static.sp](bench/static.sp) |
+| switch array | [spice/savtx_swarray.spice](spice/savtx_swarray.spice) (typed out by [spice/gen_swarray.tcl](spice/gen_swarray.tcl)) | [bench/dac.sp](bench/dac.sp) |
+| clock and data buffers | [spice/savtx_clkdata.spice](spice/savtx_clkdata.spice) | [bench/dac.sp](bench/dac.sp) |
+| core | [spice/savtx_core.spice](spice/savtx_core.spice) | [bench/dac.sp](bench/dac.sp), [bench/ripple.sp](bench/ripple.sp) |
+| decoder | [rtl/savtx_decoder.sv](rtl/savtx_decoder.sv) | [bench/decoder](bench/decoder) |
+
+The measurement scripts are in [bench/measure](bench/measure) and their tests in [tests](tests).
+The design review is kept in [doc/design_review.rst](doc/design_review.rst) and the failures met
+during design in [doc/failures](doc/failures).
+
+## Use
+
+```
+make          # netlists from xschem, typed-out arrays, the Verilated decoder
+make demo     # the whole DAC at tt, with its figures
+make test     # the measurement tests, then signoff run on every configuration in signoff/
+```
+
+The project needs `signoff`, the team's sign-off command, beside xschem, ngspice 45, Verilator,
+Icarus Verilog, tclsh with tcllib and the sky130A PDK under `PDK_ROOT`. Only a run whose last line
+is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
+[signoff/pending](signoff/pending), which lists what is not met or not built yet.
