@@ -7,8 +7,10 @@ set launch 1e-9           ;# the modem's clock-to-output after CLK's falling edg
 set edge 0.5e-9
 set reset_periods 2
 
+source [file join [file dirname [info script]] pwl.tcl]
+
 # CODE SEQUENCE
-set sequence {0 0 0 0 0 0}
+set sequence {0 0 0 0}
 lappend sequence {*}[lrepeat 4 127] {*}[lrepeat 4 0]
 foreach row {1 2 3 4 5 6 7} {
     lappend sequence [expr {16 * $row - 1}] [expr {16 * $row}]
@@ -17,30 +19,7 @@ set pi [expr {acos(-1)}]
 for {set sample 0} {$sample < 20} {incr sample} {
     lappend sequence [expr {round(63.5 + 63.5 * sin(2 * $pi * $sample / 20.0))}]
 }
-lappend sequence 0 0
-
-proc pwl_line {name node levels times edge} {
-    set points [list 0 [lindex $levels 0]]
-    set level [lindex $levels 0]
-    foreach time $times next [lrange $levels 1 end] {
-        if {$next != $level} {
-            lappend points [format %.1fn [expr {$time * 1e9}]] $level [format %.1fn [expr {($time + $edge) * 1e9}]] $next
-            set level $next
-        }
-    }
-    set text "$name $node 0 pwl("
-    set column [string length $text]
-    foreach {time value} $points {
-        set item "$time $value "
-        if {$column + [string length $item] > 96} {
-            append text "\n+ "
-            set column 2
-        }
-        append text $item
-        incr column [string length $item]
-    }
-    return "[string trimright $text])"
-}
+lappend sequence 0
 
 set times {}
 for {set index 0} {$index < [llength $sequence]} {incr index} {

@@ -54,7 +54,8 @@ cfiltp outp 0 2p
 cfiltn outn 0 2p
 
 .save v(vdda) v(outp) v(outn)
-.tran 0.5n 2.5u
+.option klu
+.tran 2n 2.5u
 
 .control
 set num_threads=1

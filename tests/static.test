@@ -28,9 +28,30 @@ proc static_rows {errors {swap 0}} {
     return $rows
 }
 
+# Time record of the sweep: 20 ns a code, the code column stepping at each slot's start, and the
+# outputs holding the previous code's values for the first 5 ns of each slot.
+proc static_record {rows} {
+    set record {}
+    set previous [lrange [lindex $rows 0] 2 end]
+    set index 0
+    foreach row $rows {
+        lassign $row sweep code
+        set values [lrange $row 2 end]
+        for {set step 0} {$step < 20} {incr step} {
+            set time [expr {($index * 20 + $step) * 1e-9}]
+            set shown [expr {$step < 5 ? $previous : $values}]
+            set level [expr {$step == 0 && $index > 0 ? $code - 0.5 : $code}]
+            lappend record [list $time $level {*}$shown]
+        }
+        set previous $values
+        incr index
+    }
+    return $record
+}
+
 proc run_static {rows} {
     set folder [tcltest::makeDirectory static_run]
-    synthetic::write [file join $folder static.txt] {v-sweep code v(outp) v(outn) i(vsso)} $rows
+    synthetic::write [file join $folder static.txt] {time code v(outp) v(outn) i(vsso)} [static_record $rows]
     set output [exec tclsh [file join $::root bench measure static.tcl] $folder]
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -88,13 +109,23 @@ test static-off-1 {an off switch that leaks 4 % shows in the full scale} -body {
 
 test static-missing-1 {a sweep with a code missing fails} -body {
     run_static [lreplace [static_rows {}] 50 50]
-} -returnCodes error -match glob -result {*expected 128 codes*}
+} -returnCodes error -match glob -result {*lasts less than*}
 
 test static-missing-2 {codes out of order fail} -body {
     set rows [static_rows {}]
     set swapped [lreplace $rows 10 11 [lindex $rows 11] [lindex $rows 10]]
     run_static $swapped
-} -returnCodes error -match glob -result {*out of order*}
+} -returnCodes error -match glob -result {*begins 2 times*}
+
+test static-window-1 {a record too short for the window fails} -body {
+    set folder [tcltest::makeDirectory static_short]
+    set record {}
+    for {set code 0} {$code < 128} {incr code} {
+        lappend record [list [expr {$code * 1e-9}] $code 0.1 0.1 1e-3]
+    }
+    synthetic::write [file join $folder static.txt] {time code v(outp) v(outn) i(vsso)} $record
+    exec tclsh [file join $root bench measure static.tcl] $folder
+} -returnCodes error -match glob -result {*window*}
 
 test static-missing-3 {no record fails} -body {
     set folder [tcltest::makeDirectory static_none]
@@ -104,8 +135,8 @@ test static-missing-3 {no record fails} -body {
 
 test static-garbled-1 {a missing column fails} -body {
     set folder [tcltest::makeDirectory static_garbled]
-    synthetic::write [file join $folder static.txt] {v-sweep code v(outp) v(outn)} \
-        [lmap row [static_rows {}] {lrange $row 0 3}]
+    synthetic::write [file join $folder static.txt] {time code v(outp) v(outn)} \
+        [lmap row [static_record [static_rows {}]] {lrange $row 0 3}]
     exec tclsh [file join $root bench measure static.tcl] $folder
 } -returnCodes error -match glob -result {*no column i(vsso)*}
 

@@ -4,7 +4,10 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here wave.tcl]
 source [file join $here linearity.tcl]
 
-namespace eval static {}
+namespace eval static {
+    variable window 2e-9      ;# averaging window at the end of each code
+    variable codes 128
+}
 
 # Differential full scale in mA: the VSSO current times the share that OUTP carries over OUTN.
 proc static::differential_ma {current outp outn} {
@@ -15,23 +18,48 @@ proc static::differential_ma {current outp outn} {
     return [expr {1e3 * $current * ($outp - $outn) / $sum}]
 }
 
+# Averages of each column over the window that ends each code. The code column steps from k to k+1
+# at the end of code k; the last code ends with the record.
+proc static::settled {table names} {
+    variable window
+    variable codes
+    set times [wave::column $table time]
+    set code [wave::column $table code]
+    set ends {}
+    for {set step 1} {$step < $codes} {incr step} {
+        set crossing [wave::crossings $times $code [expr {$step - 0.5}] rise]
+        if {[llength $crossing] != 1} {
+            error "static: code $step begins [llength $crossing] times in the record"
+        }
+        lappend ends [lindex $crossing 0]
+    }
+    lappend ends [lindex $times end]
+    set previous [lindex $times 0]
+    foreach end $ends {
+        if {$end - $window <= $previous} {
+            error "static: a code lasts less than the [expr {$window * 1e9}] ns window"
+        }
+        set previous $end
+    }
+
+    set result {}
+    foreach name $names {
+        set column [wave::column $table $name]
+        set values {}
+        foreach end $ends {
+            lappend values [wave::mean $times $column [expr {$end - $window}] $end]
+        }
+        dict set result $name $values
+    }
+    return $result
+}
+
 proc static::measure {path} {
     set table [wave::read $path]
-    set codes [wave::column $table code]
-    set outp [wave::column $table v(outp)]
-    set outn [wave::column $table v(outn)]
-    set current [wave::column $table i(vsso)]
-
-    if {[llength $codes] != 128} {
-        error "static: expected 128 codes, found [llength $codes]"
-    }
-    set expected 0
-    foreach code $codes {
-        if {abs($code - $expected) > 1e-6} {
-            error "static: code $expected missing or out of order (found $code)"
-        }
-        incr expected
-    }
+    set settled [static::settled $table {v(outp) v(outn) i(vsso)}]
+    set outp [dict get $settled v(outp)]
+    set outn [dict get $settled v(outn)]
+    set current [dict get $settled i(vsso)]
 
     set differential {}
     foreach p $outp n $outn {

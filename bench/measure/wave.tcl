@@ -167,7 +167,7 @@ proc wave::main {name command} {
         exit 2
     }
     if {[catch {{*}$command $folder} message]} {
-        puts stderr "$name: $message"
+        puts stderr $message
         exit 1
     }
 }
