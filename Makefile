@@ -12,6 +12,11 @@ TYPED := spice/savtx_srcarray.spice spice/savtx_swarray.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+# A whole-DAC ngspice run holds about 3 GB with the kit's models, so the job count follows memory
+# as well as cores.
+JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 3400000)}' /proc/meminfo); \
+	echo $$(( memory < cores ? (memory > 0 ? memory : 1) : cores )))
+
 .PHONY: all netlists typed schematics demo test unit signoff clean
 
 all: netlists typed decoder
@@ -56,7 +61,7 @@ test: all unit
 	git diff --exit-code -- $(TYPED) xschem
 	status=0; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    signoff run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -1,10 +1,10 @@
 # Types out bench/static_codes.inc: the row and column lines for codes 0 to 127, one code every
-# 20 ns, and an unconnected source whose voltage is the code number for the post script.
+# 10 ns, and an unconnected source whose voltage is the code number for the post script.
 # Usage: tclsh bench/gen_static_codes.tcl > bench/static_codes.inc
 
 source [file join [file dirname [info script]] pwl.tcl]
 
-set slot 20e-9
+set slot 10e-9
 set start 10e-9
 set edge 0.5e-9
 

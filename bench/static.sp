@@ -1,4 +1,4 @@
-Savtx static transfer: all 128 codes, each settled for 20 ns with the latches transparent
+Savtx static transfer: all 128 codes, each settled for 10 ns with the latches transparent
 .include $ROOT/spice/savtx_ref.spice
 .include $ROOT/spice/savtx_swarray.spice
 .include $ROOT/spice/savtx_clkdata.spice
@@ -21,7 +21,7 @@ vclk clksrc 0 0
 rclk clksrc clk 50
 
 * CODE LINES
-* Each line reaches the core's kit buffers through 100 ohm; codes step every 20 ns with CLK low.
+* Each line reaches the core's kit buffers through 100 ohm; codes step every 10 ns with CLK low.
 .include $ROOT/bench/static_codes.inc
 rrt1 rts1 rt1 100
 rrt2 rts2 rt2 100
@@ -55,9 +55,9 @@ cfiltn outn 0 2p
 
 .save v(code) v(outp) v(outn) i(vsso) v(vdda) v(rset) v(xcore.xsrc.mid126) v(xcore.s126)
 + v(xcore.xref.vbpref) v(xcore.vswh) v(xcore.vbp0) v(xcore.vbc0) v(xcore.vbn)
-* The settled value at the end of each 20 ns code is what counts, so the time step is left loose.
+* The settled value at the end of each 10 ns code is what counts, so the time step is left loose.
 .option klu trtol=30
-.tran 5n {static_stop}
+.tran 10n {static_stop}
 
 * HEADROOM AND REFERENCE AT CODE 127
 .meas tran vdda_end find v(vdda) at={static_stop}
