@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 3400000)}' /proc/meminfo); \
 	echo $$(( memory < cores ? (memory > 0 ? memory : 1) : cores )))
 
-.PHONY: all netlists typed schematics demo test unit signoff clean
+.PHONY: all netlists typed schematics demo static test unit signoff clean
 
 all: netlists typed decoder
 
@@ -52,6 +52,14 @@ include rtl/decoder.mk
 # RUNS
 demo: all
 	signoff sim signoff/savtx.toml dac --corner tt
+
+# The static bench is too long for its 43 runs in CI, so it runs here, one corner without mismatch,
+# from a copy of the configuration that adds it.
+CORNER ?= tt
+static: all
+	sed '/^\[\[fault\]\]/,$$d' signoff/savtx.toml > build/static.toml
+	printf '\n[[bench]]\nname = "static"\ndeck = "bench/static.sp"\npost = "tclsh bench/measure/static.tcl"\nminutes = 40\n' >> build/static.toml
+	signoff sim build/static.toml static --corner $(CORNER) --samples 0
 
 unit:
 	tclsh tests/all.tcl

@@ -60,16 +60,16 @@ cfiltn outn 0 2p
 .tran 10n {static_stop}
 
 * HEADROOM AND REFERENCE AT CODE 127
-.meas tran vdda_end find v(vdda) at={static_stop}
-.meas tran source_drain_end find v(xcore.xsrc.mid126) at={static_stop}
-.meas tran switch_source_end find v(xcore.s126) at={static_stop}
-.meas tran outp_end find v(outp) at={static_stop}
-.meas tran vbpref_v find v(xcore.xref.vbpref) at={static_stop}
-.meas tran rset_v find v(rset) at={static_stop}
-.meas tran vswh_v find v(xcore.vswh) at={static_stop}
-.meas tran vbp0_v find v(xcore.vbp0) at={static_stop}
-.meas tran vbc0_v find v(xcore.vbc0) at={static_stop}
-.meas tran vbn_v find v(xcore.vbn) at={static_stop}
+.meas tran vdda_end find v(vdda) at={static_stop - 1n}
+.meas tran source_drain_end find v(xcore.xsrc.mid126) at={static_stop - 1n}
+.meas tran switch_source_end find v(xcore.s126) at={static_stop - 1n}
+.meas tran outp_end find v(outp) at={static_stop - 1n}
+.meas tran vbpref_v find v(xcore.xref.vbpref) at={static_stop - 1n}
+.meas tran rset_v find v(rset) at={static_stop - 1n}
+.meas tran vswh_v find v(xcore.vswh) at={static_stop - 1n}
+.meas tran vbp0_v find v(xcore.vbp0) at={static_stop - 1n}
+.meas tran vbc0_v find v(xcore.vbc0) at={static_stop - 1n}
+.meas tran vbn_v find v(xcore.vbn) at={static_stop - 1n}
 
 .control
 set num_threads=1

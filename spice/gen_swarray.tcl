@@ -13,19 +13,7 @@ set entry 20.0 ;# buffer or clock tree output to the array's edge
 set line_cap 0.15 ;# fF/um, minimum-width metal 2 or 3 with neighbours
 set bus_cap 0.20 ;# fF/um, 2 um wide output bus
 
-proc wrap {words} {
-    set lines {}
-    set line {}
-    foreach word $words {
-        if {[string length "$line $word"] > 96} {
-            lappend lines $line
-            set line "+"
-        }
-        append line " " $word
-    }
-    lappend lines $line
-    return [string trim [join $lines \n]]
-}
+source [file join [file dirname [info script]] wrap.tcl]
 
 proc cap {name node ground length per_um} {
     return [format "%s %s %s %.1ff" $name $node $ground [expr {$length * $per_um}]]

@@ -25,6 +25,13 @@ CODE[6:0] --> savtx_decoder (SystemVerilog, registers on DCLK)
 
 @RESULTS@
 
+The static bench ([bench/static.sp](bench/static.sp)) sweeps all 128 codes on transistors, each
+held for 10 ns with the latches transparent. It is left out of CI for now because a run takes 8
+to 15 CPU minutes and the static rows need 43 runs. A design run at tt, nominal, schematic
+(`signoff sim signoff/savtx.toml static --corner tt --samples 0` at commit d28a9c2, with 20 ns
+codes) gave DNL 0.008 LSB, INL 0.008 LSB and a full scale of 1.2728 mA at code 127 and
+1.2729 mA at code 0 with the sign reversed.
+
 ## Blocks
 
 | Block | Source | Bench |
@@ -50,6 +57,7 @@ during design in [doc/failures](doc/failures).
 ```
 make          # netlists from xschem, typed-out arrays, the Verilated decoder
 make demo     # the whole DAC at tt, with its figures
+make static   # the static sweep at one corner (CORNER=tt), outside CI
 make test     # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
