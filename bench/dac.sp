@@ -56,22 +56,17 @@ xcore vdda 0 vddl vccd 0 vsso clk rt1 rt2 rt3 rt4 rt5 rt6 rt7 ct1 ct2 ct3 ct4 ct
 cfiltp outp 0 2p
 cfiltn outn 0 2p
 
-* ANALYSIS AND POWER OVER THE SINE
+* ANALYSIS
 .save v(clk) v(rstn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(outp)
 + v(outn) v(xcore.vswh) v(xcore.s0) v(xcore.dclk) v(xcore.clkl0) v(xcore.clkl1) v(xcore.clkl2)
 + v(xcore.clkl3) v(xcore.clkl4) v(xcore.clkl5) v(xcore.clkl6) v(xcore.clkl7) v(xcore.rtb1)
 + v(xcore.rtb2) v(xcore.rtb3) v(xcore.rtb4) v(xcore.rtb5) v(xcore.rtb6) v(xcore.rtb7)
 + v(xcore.ctb1) v(xcore.ctb2) v(xcore.ctb3) v(xcore.ctb4) v(xcore.ctb5) v(xcore.ctb6)
 + v(xcore.ctb7) v(xcore.ctb8) v(xcore.ctb9) v(xcore.ctb10) v(xcore.ctb11) v(xcore.ctb12)
-+ v(xcore.ctb13) v(xcore.ctb14) v(xcore.ctb15) i(vdda) i(vddl) i(vccd) v(vdda) v(vddl) v(vccd)
++ v(xcore.ctb13) v(xcore.ctb14) v(xcore.ctb15) i(vdda) i(vddl) i(vccd)
++ v(vdda) v(vddl) v(vccd) v(sine)
 .option klu
 .tran 2n {dac_stop}
-.meas tran pvdda avg par('-v(vdda) * i(vdda)') from={sine_start} to={sine_stop}
-.meas tran pvddl avg par('-v(vddl) * i(vddl)') from={sine_start} to={sine_stop}
-.meas tran pvccd avg par('-v(vccd) * i(vccd)') from={sine_start} to={sine_stop}
-.meas tran power_mw param='1e3 * (pvdda + pvddl)'
-.meas tran power_vccd_mw param='1e3 * pvccd'
-
 .control
 set num_threads=1
 * The decoder's XSPICE devices would cut trtol from 7 to 1 and multiply the time points.
@@ -124,6 +119,11 @@ let vswh = v(xcore.vswh)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+let sine = v(sine)
+let analog = -v(vdda) * i(vdda)
+let latch = -v(vddl) * i(vddl)
+let digital = -v(vccd) * i(vccd)
+wrdata dac_power.txt sine analog latch digital
 wrdata dac.txt clk rstn code0 code1 code2 code3 code4 code5 code6 vdiff
 wrdata dac_aux.txt clkl0 clkl1 clkl2 clkl3 clkl4 clkl5 clkl6 clkl7 rt1 rt2 rt3 rt4 rt5 rt6 rt7
 + ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 ct15 vswh

@@ -63,6 +63,23 @@ test dac-droop-1 {VSWH droop after a full-scale step} -body {
     expr {abs([dict get $figures vswh_droop_mv] - 30.0) < 0.5}
 } -result 1
 
+test dac-power-1 {power is averaged over the marked sine only} -body {
+    set figures [run_dac $sequence $lsb 3e-9 {}]
+    list [expr {abs([dict get $figures power_mw] - 3.5) < 0.01}] \
+        [expr {abs([dict get $figures power_vccd_mw] - 0.2) < 0.005}]
+} -result {1 1}
+
+test dac-power-2 {a record without the sine marker fails} -body {
+    set folder [tcltest::makeDirectory dac_nomarker]
+    synthetic::dac_files $folder $sequence $lsb 3e-9 {}
+    set channel [open [file join $folder dac_power.txt] w]
+    puts $channel " time  sine  analog  latch  digital"
+    puts $channel " 0 0 1e-3 1e-3 1e-3"
+    puts $channel " 1e-6 0 1e-3 1e-3 1e-3"
+    close $channel
+    exec tclsh [file join $root bench measure dac.tcl] $folder
+} -returnCodes error -match glob -result {*marker*}
+
 test dac-missing-1 {a missing record fails} -body {
     set folder [tcltest::makeDirectory dac_empty]
     file delete -force {*}[glob -nocomplain [file join $folder *]]

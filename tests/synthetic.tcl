@@ -93,4 +93,15 @@ proc synthetic::dac_files {folder codes lsb tau offsets args} {
     synthetic::write [file join $folder dac.txt] \
         {time clk rstn code0 code1 code2 code3 code4 code5 code6 vdiff} $rows
     synthetic::write [file join $folder dac_aux.txt] {time clkl0 ct1 vswh} $aux
+
+    # supplies: 3 mW analog and 0.5 mW latch inside the marked span, twice that outside it
+    set power {}
+    foreach row $rows {
+        set time [lindex $row 0]
+        set inside [expr {$time > 200e-9 && $time < 600e-9}]
+        set scale [expr {$inside ? 1.0 : 2.0}]
+        lappend power [list $time [expr {$inside ? 1.0 : 0.0}] [expr {3e-3 * $scale}] \
+            [expr {0.5e-3 * $scale}] [expr {0.2e-3 * $scale}]]
+    }
+    synthetic::write [file join $folder dac_power.txt] {time sine analog latch digital} $power
 }

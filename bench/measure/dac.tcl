@@ -220,6 +220,22 @@ proc dac::droop {aux samples} {
     return $worst
 }
 
+# Mean supply power in mW over the span where the sine marker is high, for each supply column.
+proc dac::power {table supplies} {
+    set times [wave::column $table time]
+    set marker [wave::column $table sine]
+    set start [wave::crossings $times $marker 0.5 rise]
+    set stop [wave::crossings $times $marker 0.5 fall]
+    if {[llength $start] != 1 || [llength $stop] != 1} {
+        error "dac: the sine marker must rise and fall once"
+    }
+    set result {}
+    foreach supply $supplies {
+        lappend result [expr {1e3 * [wave::mean $times [wave::column $table $supply] $start $stop]}]
+    }
+    return $result
+}
+
 proc dac::main {folder} {
     set table [wave::read [file join $folder dac.txt]]
     set aux [wave::read [file join $folder dac_aux.txt]]
@@ -230,6 +246,10 @@ proc dac::main {folder} {
     puts [format "settle_ns = %.4f" [expr {1e9 * [dac::settle $table $samples]}]]
     puts [format "hold_ns = %.4f" [expr {1e9 * [dac::hold $aux $rises]}]]
     puts [format "vswh_droop_mv = %.3f" [expr {1e3 * [dac::droop $aux $samples]}]]
+    lassign [dac::power [wave::read [file join $folder dac_power.txt]] {analog latch digital}] \
+        analog latch digital
+    puts [format "power_mw = %.4f" [expr {$analog + $latch}]]
+    puts [format "power_vccd_mw = %.4f" $digital]
     puts "codes_converted = [llength $samples]"
 }
 

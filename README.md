@@ -23,14 +23,34 @@ CODE[6:0] --> savtx_decoder (SystemVerilog, registers on DCLK)
 
 ## Results
 
-@RESULTS@
+All figures are from the schematic (no layout is drawn yet), with the kit's models and estimated
+wire loads. The whole-DAC figures were taken by `bench/measure/dac.tcl` from the records of the
+dac runs of a CI run of commit e72158b, whose own verdict voided those runs on a failed power
+measure (since replaced); the other rows are from the same CI run's `signoff run`.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Settled error over the code sequence | 0.5 LSB | 0.0009 | 0.0017 | 0.0017 |
+| Settling of the 0 to 127 and 127 to 0 steps | 40 ns | 3.78 | 4.03 | 3.83 |
+| Hold margin at the latches (printed beside) | 1 ns | 2.61 | 4.04 | 1.96 |
+| VSWH droop after a full-scale step (printed beside) | | 44 mV | 34 mV | 67 mV |
+| Ripple at 1 MHz for 50 mV on VDDA | 2.5 mV | 0.50 | 0.67 | 0.40 |
+| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 53.2 | 50.6 | 55.6 |
+| Reference loop phase margin, -40/27/85 C | 55 deg | 91.1/91.2/91.3 | 92.9/92.9/92.9 | 88.2/88.5/89.0 |
+| Reference step overshoot, worst of -40/27/85 C | 5 % | 0.052 | 0.051 | 0.054 |
+| Start-up to 1 % of VREF/RSET, worst of -40/27/85 C | 20 us | 1.21 | 1.48 | 0.99 |
+| Decoder mismatches over 128 codes (Icarus) | 0 | 0 | | |
+| Decoder output bits unknown after reset (Icarus) | 0 | 0 | | |
+
+Power (limit 6 mW at tt) is measured over the sine in the dac bench; the first clean figure will
+come from the next CI run. The operating point at tt draws 3.33 mW from VDDA alone.
+
 
 The static bench ([bench/static.sp](bench/static.sp)) sweeps all 128 codes on transistors, each
 held for 10 ns with the latches transparent. It is left out of CI for now because a run takes 8
 to 15 CPU minutes and the static rows need 43 runs. A design run at tt, nominal, schematic
-(`signoff sim signoff/savtx.toml static --corner tt --samples 0` at commit d28a9c2, with 20 ns
-codes) gave DNL 0.008 LSB, INL 0.008 LSB and a full scale of 1.2728 mA at code 127 and
-1.2729 mA at code 0 with the sign reversed.
+(the same configuration as `make static`, at commit e72158b) gave DNL 0.0075 LSB, INL 0.0075 LSB
+and a full scale of 1.2728 mA at code 127 and 1.2729 mA at code 0 with the sign reversed.
 
 ## Blocks
 
