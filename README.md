@@ -24,14 +24,15 @@ CODE[6:0] --> savtx_decoder (SystemVerilog, registers on DCLK)
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), with the kit's models and estimated
-wire loads. The whole-DAC figures were taken by `bench/measure/dac.tcl` from the records of the
-dac runs of a CI run of commit e72158b, whose own verdict voided those runs on a failed power
-measure (since replaced); the other rows are from the same CI run's `signoff run`.
+wire loads, from the CI run of commit d8d588b (`signoff run`, whole, on a clean clone; about 25
+minutes on 8 cores). It ended SIGNOFF OPEN, with every failing row on the pending list.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Settled error over the code sequence | 0.5 LSB | 0.0009 | 0.0017 | 0.0017 |
 | Settling of the 0 to 127 and 127 to 0 steps | 40 ns | 3.78 | 4.03 | 3.83 |
+| Power from VDDA and VDDL over the sine | 6 mW (tt) | 3.40 | 3.02 | 3.80 |
+| VCCD power (printed beside) | | 0.015 mW | 0.011 mW | 0.019 mW |
 | Hold margin at the latches (printed beside) | 1 ns | 2.61 | 4.04 | 1.96 |
 | VSWH droop after a full-scale step (printed beside) | | 44 mV | 34 mV | 67 mV |
 | Ripple at 1 MHz for 50 mV on VDDA | 2.5 mV | 0.50 | 0.67 | 0.40 |
@@ -42,9 +43,8 @@ measure (since replaced); the other rows are from the same CI run's `signoff run
 | Decoder mismatches over 128 codes (Icarus) | 0 | 0 | | |
 | Decoder output bits unknown after reset (Icarus) | 0 | 0 | | |
 
-Power (limit 6 mW at tt) is measured over the sine in the dac bench; the first clean figure will
-come from the next CI run. The operating point at tt draws 3.33 mW from VDDA alone.
-
+A whole-DAC run takes about 20 to 30 CPU minutes, against a budget of 8, and holds about 3 GB,
+so `make test` limits signoff's parallel jobs by free memory as well as cores.
 
 The static bench ([bench/static.sp](bench/static.sp)) sweeps all 128 codes on transistors, each
 held for 10 ns with the latches transparent. It is left out of CI for now because a run takes 8
