@@ -4,7 +4,8 @@
 
 The first cut of savtx_unit_sw had plain inverter drivers (22 transistors). GP was driven from Q
 and GN from QB, each by an NMOS pull-down and an lvt PMOS pull-up (W=0.42 L=0.35) from VSWH. In
-the one-row slice testbench (16 cells, 200 ohm loads, row 3 wire loads, 1 us, VSWH at 1.2, 1.0
+the one-row slice testbench (schematic, a scratch deck not kept in the project; 16 cells, 200 ohm
+loads, row 3 wire loads, 1 us, VSWH at 1.2, 1.0
 and 1.45 V), S of column 8, which has the shortest S line of the row (12.4 fF), dipped by 112 mV
 at tt, 107 mV at ss_cold and 126 mV at ff_hot when a cell turned off. The cells steered to the
 right side at every corner.

@@ -3,7 +3,8 @@
 ## Seen
 
 With the source-follower pull-ups added and the keepers still pfet_01v8_lvt (W=0.42 L=0.35), the
-one-row slice testbench at ss_cold with VSWH raised to 1.45 V showed S of column 8 rising by
+one-row slice testbench (schematic, a scratch deck not kept in the project) at ss_cold with VSWH
+raised to 1.45 V showed S of column 8 rising by
 143 mV when a cell turned on. The other corners and VSWH values stayed under 75 mV.
 
 ## Cause
