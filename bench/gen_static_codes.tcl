@@ -1,12 +1,14 @@
 # Types out bench/static_codes.inc: the row and column lines for codes 0 to 127, one code every
-# 10 ns, and an unconnected source whose voltage is the code number for the post script.
+# 8 ns, and an unconnected source whose voltage is the code number for the post script.
 # Usage: tclsh bench/gen_static_codes.tcl > bench/static_codes.inc
 
 source [file join [file dirname [info script]] pwl.tcl]
 
-set slot 10e-9
-set start 10e-9
-set edge 0.5e-9
+# Every source shares the same corners 2 ns apart. Each corner restarts ngspice's time step from a
+# tenth of the gap to the next one, so closer or extra corners cost more time points than the hold.
+set slot 8e-9
+set start 8e-9
+set edge 2e-9
 
 set times {}
 for {set code 1} {$code < 128} {incr code} {

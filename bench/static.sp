@@ -1,4 +1,4 @@
-Savtx static transfer: all 128 codes, each settled for 10 ns with the latches transparent
+Savtx static transfer: all 128 codes, each settled for 8 ns with the latches transparent
 .include $ROOT/spice/savtx_ref.spice
 .include $ROOT/spice/savtx_swarray.spice
 .include $ROOT/spice/savtx_clkdata.spice
@@ -21,7 +21,7 @@ vclk clksrc 0 0
 rclk clksrc clk 50
 
 * CODE LINES
-* Each line reaches the core's kit buffers through 100 ohm; codes step every 10 ns with CLK low.
+* Each line reaches the core's kit buffers through 100 ohm; codes step every 8 ns with CLK low.
 .include $ROOT/bench/static_codes.inc
 rrt1 rts1 rt1 100
 rrt2 rts2 rt2 100
@@ -55,21 +55,10 @@ cfiltn outn 0 2p
 
 .save v(code) v(outp) v(outn) i(vsso) v(vdda) v(rset) v(xcore.xsrc.mid126) v(xcore.s126)
 + v(xcore.xref.vbpref) v(xcore.vswh) v(xcore.vbp0) v(xcore.vbc0) v(xcore.vbn)
-* The settled value at the end of each 10 ns code is what counts, so the time step is left loose.
+* The settled value at the end of each code is what counts, so the time step is left loose.
 .option klu trtol=30
 .tran 10n {static_stop}
-
-* HEADROOM AND REFERENCE AT CODE 127
-.meas tran vdda_end find v(vdda) at={static_stop - 1n}
-.meas tran source_drain_end find v(xcore.xsrc.mid126) at={static_stop - 1n}
-.meas tran switch_source_end find v(xcore.s126) at={static_stop - 1n}
-.meas tran outp_end find v(outp) at={static_stop - 1n}
-.meas tran vbpref_v find v(xcore.xref.vbpref) at={static_stop - 1n}
-.meas tran rset_v find v(rset) at={static_stop - 1n}
-.meas tran vswh_v find v(xcore.vswh) at={static_stop - 1n}
-.meas tran vbp0_v find v(xcore.vbp0) at={static_stop - 1n}
-.meas tran vbc0_v find v(xcore.vbc0) at={static_stop - 1n}
-.meas tran vbn_v find v(xcore.vbn) at={static_stop - 1n}
+.csparam headroom_at = {static_stop - 1n}
 
 .control
 set num_threads=1
@@ -79,6 +68,18 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 wrdata static.txt code v(outp) v(outn) i(vsso)
+
+* HEADROOM AND REFERENCE AT CODE 127
+meas tran vdda_end find v(vdda) at=$&headroom_at
+meas tran source_drain_end find v(xcore.xsrc.mid126) at=$&headroom_at
+meas tran switch_source_end find v(xcore.s126) at=$&headroom_at
+meas tran outp_end find v(outp) at=$&headroom_at
+meas tran vbpref_v find v(xcore.xref.vbpref) at=$&headroom_at
+meas tran rset_v find v(rset) at=$&headroom_at
+meas tran vswh_v find v(xcore.vswh) at=$&headroom_at
+meas tran vbp0_v find v(xcore.vbp0) at=$&headroom_at
+meas tran vbc0_v find v(xcore.vbc0) at=$&headroom_at
+meas tran vbn_v find v(xcore.vbn) at=$&headroom_at
 let vsd_src = vdda_end - source_drain_end
 let vsd_cas = source_drain_end - switch_source_end
 let vsd_sw = switch_source_end - outp_end

@@ -107,6 +107,40 @@ test static-off-1 {an off switch that leaks 4 % shows in the full scale} -body {
     format %.4f [dict get $figures ifs_ma]
 } -result 1.2192
 
+# Sparse record as ngspice writes it: 8 ns a code, time points only at the 2 ns edge's two
+# corners and 3 ns later, so the step across the edge already carries the next code's value.
+proc static_sparse_record {rows} {
+    set record {}
+    set previous [lrange [lindex $rows 0] 2 end]
+    set index 0
+    foreach row $rows {
+        lassign $row sweep code
+        set values [lrange $row 2 end]
+        set start [expr {$index * 8e-9}]
+        if {$index == 0} {
+            lappend record [list 0.0 $code {*}$values]
+        } else {
+            lappend record [list $start [expr {$code - 1}] {*}$previous]
+            lappend record [list [expr {$start + 2e-9}] $code {*}$values]
+        }
+        lappend record [list [expr {$start + 5e-9}] $code {*}$values]
+        set previous $values
+        incr index
+    }
+    lappend record [list [expr {$index * 8e-9}] 127 {*}$previous]
+    return $record
+}
+
+test static-guard-1 {a time step across the next code's edge stays out of the average} -body {
+    set folder [tcltest::makeDirectory static_sparse]
+    synthetic::write [file join $folder static.txt] {time code v(outp) v(outn) i(vsso)} \
+        [static_sparse_record [static_rows {}]]
+    set output [exec tclsh [file join $root bench measure static.tcl] $folder]
+    regexp {dnl_lsb = (\S+)} $output -> dnl
+    regexp {inl_lsb = (\S+)} $output -> inl
+    list [expr {$dnl < 1e-4}] [expr {$inl < 1e-4}]
+} -result {1 1}
+
 test static-missing-1 {a sweep with a code missing fails} -body {
     run_static [lreplace [static_rows {}] 50 50]
 } -returnCodes error -match glob -result {*lasts less than*}

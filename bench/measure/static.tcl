@@ -6,6 +6,7 @@ source [file join $here linearity.tcl]
 
 namespace eval static {
     variable window 2e-9      ;# averaging window at the end of each code
+    variable guard 1e-9       ;# the code lines start to move this long before the code column
     variable codes 128
 }
 
@@ -20,8 +21,11 @@ proc static::differential_ma {current outp outn} {
 
 # Averages of each column over the window that ends each code. The code column steps from k to k+1
 # at the end of code k; the last code ends with the record.
+# The window stops a guard before each step, because the code column crosses half-way through the
+# lines' edge and a long time step across that edge would carry the next code into the average.
 proc static::settled {table names} {
     variable window
+    variable guard
     variable codes
     set times [wave::column $table time]
     set code [wave::column $table code]
@@ -31,7 +35,7 @@ proc static::settled {table names} {
         if {[llength $crossing] != 1} {
             error "static: code $step begins [llength $crossing] times in the record"
         }
-        lappend ends [lindex $crossing 0]
+        lappend ends [expr {[lindex $crossing 0] - $guard}]
     }
     lappend ends [lindex $times end]
     set previous [lindex $times 0]
