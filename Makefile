@@ -53,13 +53,10 @@ include rtl/decoder.mk
 demo: all
 	signoff sim signoff/savtx.toml dac --corner tt
 
-# The static bench is too long for its 43 runs in CI, so it runs here, one corner without mismatch,
-# from a copy of the configuration that adds it.
+# One static sweep at one corner without mismatch, while designing.
 CORNER ?= tt
 static: all
-	sed '/^\[\[fault\]\]/,$$d' signoff/savtx.toml > build/static.toml
-	printf '\n[[bench]]\nname = "static"\ndeck = "bench/static.sp"\npost = "tclsh bench/measure/static.tcl"\nminutes = 40\n' >> build/static.toml
-	signoff sim build/static.toml static --corner $(CORNER) --samples 0
+	signoff sim signoff/savtx.toml static --corner $(CORNER) --samples 0
 
 unit:
 	tclsh tests/all.tcl

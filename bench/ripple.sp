@@ -54,8 +54,9 @@ cfiltp outp 0 2p
 cfiltn outn 0 2p
 
 .save v(vdda) v(outp) v(outn)
-.option klu
-.tran 2n 2.5u
+* A truncation factor of 14 and a 5 ns TSTEP moved ripple_mv by 0.1 uV and rejection10_db by 0.06 dB.
+.option klu trtol=14
+.tran 5n 2.5u
 
 .control
 set num_threads=1
