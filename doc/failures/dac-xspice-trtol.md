@@ -10,5 +10,6 @@ for the whole circuit, so every analog node is held to a seven times tighter tim
 The d_cosim decoder and its bridges are XSPICE devices.
 
 ## Fix
-The dac deck sets the control variable `xtrtol=7`, which keeps the default for the analog part.
-It also uses KLU and a TSTEP of 2 ns, because ngspice caps every step at TSTEP.
+The dac deck sets the control variable `xtrtol`, which keeps the analog part at the given factor
+(7 at first, 14 since bench-time-steps.md). It also uses KLU and a TSTEP of 5 ns, because ngspice
+caps every step at TSTEP.

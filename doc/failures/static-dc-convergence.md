@@ -17,6 +17,7 @@ without `hsa`, with one stack, or with the two stacks into separate resistors. T
 Without `hsa` the subcircuit expansion of the whole DAC takes about 6 minutes instead of 25 s.
 
 ## Fix
-The static bench is a transient. Each code is held for 10 ns with CLK low, and the outputs are
-averaged over the last 2 ns of each code, when the output pole (about 0.5 ns) has long settled.
-The transient needs one operating point, and each code change converges in a few time steps.
+The static bench is a transient. Each code is held for 8 ns with CLK low, and the outputs are
+averaged over 2 ns before the next code's edge, when the output pole (about 0.5 ns) has long
+settled. The transient needs one operating point, and each code change converges in a few time
+steps. Its timing is in bench-time-steps.md.

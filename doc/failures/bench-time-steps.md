@@ -1,0 +1,40 @@
+# Whole-DAC runs too slow for CI
+
+## Seen
+In the CI run of commit d8d588b a dac run took 20 to 30 CPU minutes (budget 8) and a static run
+8 to 15, so the static bench with its 43 runs stayed out of CI. The static deck also ran its
+transient twice, because its `let` lines read `.meas` results that are not vectors, and the
+errors voided the first run.
+
+## Cause
+We read ngspice's `rusage` counts on scratch copies of the signoff decks at tt (schematic):
+- A Newton iteration of the whole DAC (about 4000 kit devices) takes 12 ms with the machine
+  otherwise idle, and 18 to 22 ms when three or more whole-DAC runs share the processor's cache.
+  Each run holds 2.9 GB.
+- Every PWL corner restarts the time step at a tenth of the gap to the next corner, which then
+  doubles at most once a step. The static sweep's 0.5 ns edges every 10 ns cost about 12 time
+  points a code, nearly all of them at the corners. A code marker with its own 0.5 ns edge on top
+  of 2 ns data edges cost 523 time points for 33 codes instead of 299.
+- The dac run (trtol 14, 4963 time points) spends about 1600 time points in the 5 ns after the
+  clock's rises and 1900 after its falls, over all 48 periods, and about 4.7 iterations a time
+  point.
+
+## Fix
+- Static: every source shares the same corners, 2 ns apart, and a code lasts 8 ns. The post
+  script's window ends 1 ns before the code column's mid-edge crossing, because a long step across
+  the next edge would otherwise be interpolated into the average. The old 0.5 ns edge had this
+  error too: it read DNL 0.0075 LSB at tt, where the corrected sweep reads 0.0001 LSB. The
+  headroom measures run in the control section. `reltol=2e-3` moved no code by more than
+  0.001 LSB. A tt run now takes about 2 CPU minutes, 3 when six run at once.
+- dac: `xtrtol=14`, TSTEP 5 ns and `reltol=2e-3` cut the iterations from 23480 (trtol 14 alone)
+  to 19211. Against the committed deck the figures at tt moved from 0.00091 to 0.00069 LSB,
+  3.78 to 3.86 ns and 3.397 to 3.398 mW. A tt run takes about 5 CPU minutes.
+- ripple: `trtol=14` and TSTEP 5 ns, 17992 iterations; ripple_mv moved from 0.5041 to 0.5040 mV.
+
+## Tried and dropped
+- A `.dc` sweep of the code, with cascodes of L = 1 um instead of 0.5 um: gmin and source
+  stepping still ran at every point (static-dc-convergence.md).
+- Code lines as smooth behavioural sources without corners: 125 time points for 128 codes, but
+  the codes were not settled (0.72 LSB from the PWL sweep at code 66; 0.29 LSB with gear).
+- `bypass=1`: a third less load time an iteration but half again as many iterations.
+- Looser `abstol`, `vntol` and `chgtol`: no change in time points or iterations.
