@@ -5,8 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 only the requirements and the plan. A second reading of the plan followed later. Every finding
 below was worked through against the kit or the plan before it was accepted. The last column names
 the test or run in this project that covers the case; where that part is not built yet, the case is
-on ``signoff/pending``. The static bench exists but is left out of CI for now, because its 43 runs
-take too long; the rows it covers are pending until it is faster.
+on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +22,7 @@ take too long; the rows it covers are pending until it is faster.
      - blocker
      - The op-amp drives the gate of a cascoded reference PMOS whose drain feeds RSET
        (savtx_ref, savtx_refdev). A PMOS copy feeds the shared NMOS diode for VBN and VBNC.
-     - ``fullscale`` at every corner (pending); the static bench prints the reference's operating
+     - ``fullscale`` at every corner; the static bench prints the reference's operating
        point (``vbpref_v``, ``rset_v``, ``iref_ua``) at each corner, ss_cold included.
    * - 2
      - Cascodes and switches of pfet_01v8 leave about 0.2 V for source and cascode at ss_cold.
@@ -31,7 +30,7 @@ take too long; the rows it covers are pending until it is faster.
      - Cascodes, switches and the unit sources are pfet_01v8_lvt. The sources are lvt too,
        because a pfet_01v8 source puts VBP near 0.2 V at ss_cold, below what a cascoded NMOS
        mirror output needs.
-     - ``dac`` at ss_cold; the static bench (pending) prints ``vsd_src_v``, ``vsd_cas_v`` and
+     - ``dac`` at ss_cold; the static bench prints ``vsd_src_v``, ``vsd_cas_v`` and
        ``vsd_sw_v`` at code 127.
    * - 3
      - A low driver rail VSWL cannot be made at ss_cold and cannot sink the gate charge of a
@@ -51,7 +50,7 @@ take too long; the rows it covers are pending until it is faster.
      - RA of row 0 tied low gives no output for codes 1 to 15.
      - serious
      - RA of row 0 is tied to VDDL; RB of row 7 and CB of column 15 to VSSD.
-     - ``works_tt`` (the dac bench steps through 15, 16 and every row boundary); ``dnl`` (pending)
+     - ``works_tt`` (the dac bench steps through 15, 16 and every row boundary); ``dnl``
        steps through every code.
    * - 6
      - A reference loop designed for 60 degrees overshoots a VREF step by about 9 %, against 5 %.
@@ -64,7 +63,7 @@ take too long; the rows it covers are pending until it is faster.
        by 2 to 8 % across corners.
      - serious
      - Cascoded NMOS mirror outputs from a shared cascoded diode.
-     - ``fullscale`` at every corner (pending).
+     - ``fullscale`` at every corner.
    * - 8
      - Bench windows tied to the code period rather than the retiming edge misjudge a DAC that
        settles in 30 ns.
@@ -78,12 +77,12 @@ take too long; the rows it covers are pending until it is faster.
        offset.
      - minor
      - Shared devices at least 4 times a row device; systematic offset at most 0.5 mV.
-     - ``fullscale_mc`` (pending).
+     - ``fullscale_mc`` (pending: missed in mismatch runs at ss_cold).
    * - 10
      - A ``.tran`` with a 10 ps TSTEP takes hours for the whole DAC.
      - serious
      - TSTEP of 0.5 ns or more in every deck.
-     - The CPU time of each dac run in signoff's log.
+     - The CPU time of each dac and static run in signoff's log.
    * - 11
      - CODE has no defined launch edge. A modem launching on CLK's rise races DCLK, so the
        decoder can register a half-scale error.
@@ -106,10 +105,18 @@ take too long; the rows it covers are pending until it is faster.
      - ``ifs_ma`` is the VSSO current times (VOUTP - VOUTN) / (VOUTP + VOUTN) at code 127, with
        its sign. ``ifs_zero_ma`` takes the same at code 0 with the sign reversed, and the
        project's row ``fullscale_zero`` holds it to the same limits.
-     - ``fullscale`` and ``fullscale_zero`` (pending); ``tests/static.test``.
+     - ``fullscale`` and ``fullscale_zero`` at every corner; ``tests/static.test``.
    * - 14
      - An NMOS source follower cannot make VSWH at ss_cold: 1.15 V at its source leaves about
        0.47 V of gate drive from a 1.62 V supply.
      - serious
      - VSWH is made by a pfet_01v8_lvt follower with a pull-up current from VDDA.
      - ``settle`` and ``works`` at ss_cold; the dac bench prints ``vswh_droop_mv``.
+   * - 15
+     - The static sweep's averaging window ended at the code column's mid-edge crossing. A long
+       time step across the next code's edge was interpolated into the average, and the sweep read
+       DNL 0.0075 LSB at tt where the settled codes give 0.0001 LSB.
+     - minor
+     - The window ends 1 ns before the crossing, and every line of the sweep shares the same 2 ns
+       edges.
+     - ``tests/static.test`` (a sparse record with one step across each edge).
