@@ -65,9 +65,10 @@ cfiltn outn 0 2p
 + v(xcore.ctb7) v(xcore.ctb8) v(xcore.ctb9) v(xcore.ctb10) v(xcore.ctb11) v(xcore.ctb12)
 + v(xcore.ctb13) v(xcore.ctb14) v(xcore.ctb15) i(vdda) i(vddl) i(vccd)
 + v(vdda) v(vddl) v(vccd) v(sine)
-* A relative tolerance of 2e-3 and a truncation factor of 14 take about a fifth of the time points
-* and iterations away. The figures moved by less than 0.001 LSB, 0.13 ns and 0.1 % at tt.
-.option klu reltol=2e-3
+* A relative tolerance of 2e-3 and a truncation factor of 14 take about a fifth of the iterations
+* away. With them the trapezoidal rule rang on the outputs at ss_cold (2.7 mV from step to step for
+* 20 ns after a full-scale step), so xmu=0.45 damps it.
+.option klu reltol=2e-3 xmu=0.45
 .tran 5n {dac_stop}
 .control
 set num_threads=1

@@ -24,33 +24,49 @@ CODE[6:0] --> savtx_decoder (SystemVerilog, registers on DCLK)
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), with the kit's models and estimated
-wire loads, from the CI run of commit d8d588b (`signoff run`, whole, on a clean clone; about 25
-minutes on 8 cores). It ended SIGNOFF OPEN, with every failing row on the pending list.
+wire loads. The rows of the static, ripple, loop, refstep, startup and decoder benches come from
+the CI run of commit 7f26492 (`signoff run`, whole, on a clean clone; 24 minutes and 142 CPU
+minutes on 8 cores), which ended SIGNOFF OPEN with every failing row on the pending list. The dac
+rows come from design runs of the dac deck as committed now (`xmu=0.45`), on copies of that CI
+run's decks at each corner. That CI run had no `xmu` and read settle_ns 24.9 at ss_cold from
+numerical ringing (doc/failures/bench-time-steps.md).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Settled error over the code sequence | 0.5 LSB | 0.0009 | 0.0017 | 0.0017 |
-| Settling of the 0 to 127 and 127 to 0 steps | 40 ns | 3.78 | 4.03 | 3.83 |
-| Power from VDDA and VDDL over the sine | 6 mW (tt) | 3.40 | 3.02 | 3.80 |
-| VCCD power (printed beside) | | 0.015 mW | 0.011 mW | 0.019 mW |
-| Hold margin at the latches (printed beside) | 1 ns | 2.61 | 4.04 | 1.96 |
-| VSWH droop after a full-scale step (printed beside) | | 44 mV | 34 mV | 67 mV |
+| Settled error over the code sequence | 0.5 LSB | 0.0008 | 0.0009 | 0.0016 |
+| Settling of the 0 to 127 and 127 to 0 steps | 40 ns | 3.73 | 4.29 | 3.84 |
+| Power from VDDA and VDDL over the sine | 6 mW (tt) | 3.40 | 3.02 | 3.81 |
+| VCCD power (printed beside) | | 0.015 mW | 0.012 mW | 0.020 mW |
+| Hold margin at the latches (printed beside) | 1 ns | 1.51 | 3.18 | 2.26 |
+| VSWH droop after a full-scale step (printed beside) | | 44 mV | 38 mV | 72 mV |
+| Full scale at code 127, nominal | 1.2319 to 1.3081 mA | 1.2729 | 1.2696 | 1.2801 |
+| Full scale at code 0, sign reversed, nominal | 1.2319 to 1.3081 mA | 1.2729 | 1.2696 | 1.2801 |
+| DNL, nominal (printed) | | 0.0002 | 0.0021 | 0.0002 |
+| INL, nominal (printed) | | 0.0006 | 0.0025 | 0.0018 |
 | Ripple at 1 MHz for 50 mV on VDDA | 2.5 mV | 0.50 | 0.67 | 0.40 |
-| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 53.2 | 50.6 | 55.6 |
+| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 53.2 | 50.7 | 55.6 |
 | Reference loop phase margin, -40/27/85 C | 55 deg | 91.1/91.2/91.3 | 92.9/92.9/92.9 | 88.2/88.5/89.0 |
 | Reference step overshoot, worst of -40/27/85 C | 5 % | 0.052 | 0.051 | 0.054 |
 | Start-up to 1 % of VREF/RSET, worst of -40/27/85 C | 20 us | 1.21 | 1.48 | 0.99 |
 | Decoder mismatches over 128 codes (Icarus) | 0 | 0 | | |
 | Decoder output bits unknown after reset (Icarus) | 0 | 0 | | |
 
-A whole-DAC run takes about 20 to 30 CPU minutes, against a budget of 8, and holds about 3 GB,
-so `make test` limits signoff's parallel jobs by free memory as well as cores.
+Mismatch, 40 fixed seeds at ss_cold, same CI run:
 
-The static bench ([bench/static.sp](bench/static.sp)) sweeps all 128 codes on transistors, each
-held for 10 ns with the latches transparent. It is left out of CI for now because a run takes 8
-to 15 CPU minutes and the static rows need 43 runs. A design run at tt, nominal, schematic
-(the same configuration as `make static`, at commit e72158b) gave DNL 0.0075 LSB, INL 0.0075 LSB
-and a full scale of 1.2728 mA at code 127 and 1.2729 mA at code 0 with the sign reversed.
+| Row | Limit | Worst | Range |
+|---|---|---|---|
+| DNL | 0.5 LSB | 0.039 (seed 7) | 0.020 to 0.039 |
+| INL | 1.0 LSB | 0.552 (seed 7) | 0.112 to 0.552 |
+| Full scale | 1.2319 to 1.3081 mA | 1.1991 (seed 34), missed | 1.1991 to 1.3226 |
+
+The full scale in mismatch runs is the open row. The reference current follows the reference
+loop's input offset seed by seed, and the op-amp and shared mirror devices are still to be sized
+from the kit's mismatch coefficients.
+
+A whole-DAC transient holds about 2.9 GB, so `make test` limits signoff's parallel jobs by free
+memory as well as cores. A dac run takes 5 to 6 CPU minutes, a static run 2 to 3 and a ripple run
+about 5. The static bench ([bench/static.sp](bench/static.sp)) sweeps all 128 codes on
+transistors, each held for 8 ns with the latches transparent, and runs 43 times in CI.
 
 ## Blocks
 
@@ -77,7 +93,7 @@ during design in [doc/failures](doc/failures).
 ```
 make          # netlists from xschem, typed-out arrays, the Verilated decoder
 make demo     # the whole DAC at tt, with its figures
-make static   # the static sweep at one corner (CORNER=tt), outside CI
+make static   # one static sweep at one corner (CORNER=tt), without mismatch
 make test     # the measurement tests, then signoff run on every configuration in signoff/
 ```
 

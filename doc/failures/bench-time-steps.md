@@ -27,8 +27,18 @@ We read ngspice's `rusage` counts on scratch copies of the signoff decks at tt (
   headroom measures run in the control section. `reltol=2e-3` moved no code by more than
   0.001 LSB. A tt run now takes about 2 CPU minutes, 3 when six run at once.
 - dac: `xtrtol=14`, TSTEP 5 ns and `reltol=2e-3` cut the iterations from 23480 (trtol 14 alone)
-  to 19211. Against the committed deck the figures at tt moved from 0.00091 to 0.00069 LSB,
-  3.78 to 3.86 ns and 3.397 to 3.398 mW. A tt run takes about 5 CPU minutes.
+  to 19211 at tt. The CI run of commit 7f26492 then read settle_ns 24.9 at ss_cold, where the
+  CI run of commit d8d588b had read 4.03: the trapezoidal rule rang on the outputs by 2.7 mV from one time
+  step to the next for 20 ns after each full-scale step. A TSTEP of 2 ns still rang (23.7 ns). The same
+  run read the hold margin at ff_hot as 0.44 ns. `xmu=0.45`, which mixes a little backward Euler
+  into the trapezoidal rule, damps the ringing: design runs (scratch copies of the CI decks)
+  read settle_ns 3.73, 4.29 and 3.84 and hold_ns 1.51, 3.18 and 2.26 at tt, ss_cold and ff_hot.
+  A whole-DAC run takes about 5 to 6 CPU minutes.
+- The hold figure still moves with the time step: 2.61 ns at tt with the deck of commit fa5c2ee, 2.31 ns
+  with trtol 14 alone, 1.51 ns now. We have not traced why. The figure
+  reads interpolated crossings of the CLKL and data lines, which a longer step can move. It is printed beside the rows, and its ff_hot value stays
+  above the 1 ns that the timing plan asks for. A hold row with its own finer time step is
+  still to be made.
 - ripple: `trtol=14` and TSTEP 5 ns, 17992 iterations; ripple_mv moved from 0.5041 to 0.5040 mV.
 
 ## Tried and dropped
