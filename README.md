@@ -24,12 +24,8 @@ CODE[6:0] --> savtx_decoder (SystemVerilog, registers on DCLK)
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), with the kit's models and estimated
-wire loads. The rows of the static, ripple, loop, refstep, startup and decoder benches come from
-the CI run of commit 7f26492 (`signoff run`, whole, on a clean clone; 24 minutes and 142 CPU
-minutes on 8 cores), which ended SIGNOFF OPEN with every failing row on the pending list. The dac
-rows come from design runs of the dac deck as committed now (`xmu=0.45`), on copies of that CI
-run's decks at each corner. That CI run had no `xmu` and read settle_ns 24.9 at ss_cold from
-numerical ringing (doc/failures/bench-time-steps.md).
+wire loads, from the CI run of commit 3eac1c9 (`signoff run`, whole, on a clean clone; 23 minutes
+and 138 CPU minutes on 8 cores). It ended SIGNOFF OPEN, with every failing row on the pending list.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -64,7 +60,7 @@ loop's input offset seed by seed, and the op-amp and shared mirror devices are s
 from the kit's mismatch coefficients.
 
 A whole-DAC transient holds about 2.9 GB, so `make test` limits signoff's parallel jobs by free
-memory as well as cores. A dac run takes 5 to 6 CPU minutes, a static run 2 to 3 and a ripple run
+memory as well as cores. In that run each dac run took about 6 minutes of one core, a static run 2 to 3 and a ripple run
 about 5. The static bench ([bench/static.sp](bench/static.sp)) sweeps all 128 codes on
 transistors, each held for 8 ns with the latches transparent, and runs 43 times in CI.
 
