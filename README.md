@@ -60,9 +60,9 @@ loop's input offset seed by seed, and the op-amp and shared mirror devices are s
 from the kit's mismatch coefficients.
 
 A whole-DAC transient holds about 2.9 GB, so `make test` limits signoff's parallel jobs by free
-memory as well as cores. In that run each dac run took about 6 minutes of one core, a static run 2 to 3 and a ripple run
-about 5. The static bench ([bench/static.sp](bench/static.sp)) sweeps all 128 codes on
-transistors, each held for 8 ns with the latches transparent, and runs 43 times in CI.
+memory as well as cores. In that run each dac run took about 6 minutes of one core, a static run
+2 to 3 and a ripple run about 5. The static bench ([bench/static.sp](bench/static.sp)) sweeps all
+128 codes on transistors, each held for 8 ns with the latches transparent, and runs 43 times in CI.
 
 ## Blocks
 
