@@ -66,8 +66,8 @@ cfiltn outn 0 2p
 + v(xcore.ctb13) v(xcore.ctb14) v(xcore.ctb15) i(vdda) i(vddl) i(vccd)
 + v(vdda) v(vddl) v(vccd) v(sine)
 * A relative tolerance of 2e-3 and a truncation factor of 14 take about a fifth of the iterations
-* away. With them the trapezoidal rule rang on the outputs at ss_cold (2.7 mV from step to step for
-* 20 ns after a full-scale step), so xmu=0.45 damps it.
+* away (tt, schematic design runs). With them the trapezoidal rule rang on the outputs at ss_cold
+* (2.7 mV from step to step for 20 ns after a full-scale step), so xmu=0.45 damps it.
 .option klu reltol=2e-3 xmu=0.45
 .tran 5n {dac_stop}
 .control

@@ -54,7 +54,8 @@ cfiltp outp 0 2p
 cfiltn outn 0 2p
 
 .save v(vdda) v(outp) v(outn)
-* A truncation factor of 14 and a 5 ns TSTEP moved ripple_mv by 0.1 uV and rejection10_db by 0.06 dB.
+* A truncation factor of 14 and a 5 ns TSTEP moved ripple_mv by 0.1 uV and rejection10_db by 0.06 dB
+* (tt, schematic design runs).
 .option klu trtol=14
 .tran 5n 2.5u
 

@@ -55,8 +55,9 @@ cfiltn outn 0 2p
 
 .save v(code) v(outp) v(outn) i(vsso) v(vdda) v(rset) v(xcore.xsrc.mid126) v(xcore.s126)
 + v(xcore.xref.vbpref) v(xcore.vswh) v(xcore.vbp0) v(xcore.vbc0) v(xcore.vbn)
-* The settled value at the end of each code is what counts, so the time step is left loose. A relative
-* tolerance of 2e-3 saves about a tenth of the iterations and moved no code by more than 0.001 LSB.
+* The settled value at the end of each code is what counts, so the time step is left loose.
+* A relative tolerance of 2e-3 saves about a tenth of the iterations and moved no code by more
+* than 0.001 LSB (tt, schematic design runs).
 .option klu trtol=30 reltol=2e-3
 .tran 10n {static_stop}
 .csparam headroom_at = {static_stop - 1n}

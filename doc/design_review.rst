@@ -115,7 +115,7 @@ on ``signoff/pending``.
    * - 15
      - The static sweep's averaging window ended at the code column's mid-edge crossing. A long
        time step across the next code's edge was interpolated into the average, and the sweep read
-       DNL 0.0075 LSB at tt where the settled codes give 0.0001 LSB.
+       DNL 0.0075 LSB at tt where the settled codes give 0.0001 LSB (schematic design runs).
      - minor
      - The window ends 1 ns before the crossing, and every line of the sweep shares the same 2 ns
        edges.
