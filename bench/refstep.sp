@@ -9,11 +9,13 @@ vref vref_source 0 pwl(0 0.40 2u 0.40 2.001u 0.44 6u 0.44 6.001u 0.40)
 rref vref_source vref 1k
 
 * REFERENCE WITH ITS PIN LOAD
-* vsense carries the reference PMOS current, the sum of RSET and its 5 pF
+* The reference current is the drain current of the four reference cascodes, the current that the
+* copy mirrors (the kit model gives it positive). The current into RSET and its pin would add the
+* charge that a VREF edge couples through the op-amp's input
+* pair onto RSET and into the 5 pF: a 17 uA spike of 2 ns that the PMOS does not carry.
 xref vdda 0 vref rset vbn vbnc savtx_ref
-vsense rset rset_pin 0
-rset rset_pin 0 10k
-cset rset_pin 0 5p
+rset rset 0 10k
+cset rset 0 5p
 
 * MANIFOLD LOAD
 xrow0 vdda 0 vbn vbnc vbp0 vbc0 savtx_manifold_row
@@ -30,9 +32,9 @@ xswbias vdda 0 vbn vbnc vswh savtx_swbias
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vref_source) i(vsense)
+save v(vref_source) @m.xref.xdev.xmrefc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xdev.xmrefc2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xdev.xmrefc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xdev.xmrefc4.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 2n 10u
-let reference_current = i(vsense)
+let reference_current = @m.xref.xdev.xmrefc1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xref.xdev.xmrefc2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xref.xdev.xmrefc3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xref.xdev.xmrefc4.msky130_fd_pr__pfet_01v8_lvt[id]
 let vref_volts = v(vref_source)
 wrdata refstep.dat vref_volts reference_current
 .endc

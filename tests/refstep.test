@@ -53,6 +53,12 @@ test refstep-1.4 {a first-order response has no overshoot} -body {
     list $status [refstep_test::near [refstep_test::figure $output overshoot_pct] 0.0 0.05]
 } -result {0 1}
 
+test refstep-1.5 {a kick from the next VREF edge is not overshoot of the step before it} -body {
+    lassign [refstep_test::run refstep_next_edge_kick.dat] status output
+    list $status [refstep_test::near [refstep_test::figure $output overshoot_up_pct] 0.0 0.05] \
+        [refstep_test::near [refstep_test::figure $output overshoot_down_pct] 0.0 0.05]
+} -result {0 1 1}
+
 # INPUTS THAT MUST FAIL
 test refstep-2.1 {a current that falls when VREF rises} -body {
     lassign [refstep_test::run refstep_wrong_sign.dat] status output

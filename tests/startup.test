@@ -18,6 +18,21 @@ proc startup_test::run {name} {
     return [list $status $output]
 }
 
+# As run, with several records on one command line.
+proc startup_test::run_many {names} {
+    variable script
+    variable cases
+    set paths {}
+    foreach name $names {
+        lappend paths [file join $cases $name]
+    }
+    set status [catch {exec [info nameofexecutable] $script {*}$paths 2>@1} output options]
+    if {$status} {
+        set status [lindex [dict get $options -errorcode] end]
+    }
+    return [list $status $output]
+}
+
 proc startup_test::figure {output name} {
     if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
         error "no $name in: $output"
@@ -32,7 +47,7 @@ proc startup_test::near {value expected tolerance} {
 # KNOWN ANSWERS
 test startup-1.1 {52 uA settling to 40 uA with 1 us leaves the 1% band at ln(30) us} -body {
     lassign [startup_test::run startup_settles.dat] status output
-    list $status [startup_test::near [startup_test::figure $output ready_us] 3.401 0.01] [startup_test::near [startup_test::figure $output ramp_end_us] 10.0 0.001]
+    list $status [startup_test::near [startup_test::figure $output ready_us] 3.401 0.01] [startup_test::near [startup_test::figure $output ramp_end_settles_us] 10.0 0.001]
 } -result {0 1 1}
 
 test startup-1.2 {a late excursion sets the ready time} -body {
@@ -44,6 +59,13 @@ test startup-1.3 {the target comes from the record: 20 uA settling to a 20 uA ta
     lassign [startup_test::run startup_half_target.dat] status output
     list $status [startup_test::near [startup_test::figure $output ready_us] 3.401 0.01]
 } -result {0 1}
+
+test startup-1.4 {two ramps: each record has its figure and ready_us is the later} -body {
+    lassign [startup_test::run_many {startup_settles.dat startup_late_glitch.dat}] status output
+    list $status [startup_test::near [startup_test::figure $output ready_settles_us] 3.401 0.01] \
+        [startup_test::near [startup_test::figure $output ready_late_glitch_us] 5.167 0.005] \
+        [startup_test::near [startup_test::figure $output ready_us] 5.167 0.005]
+} -result {0 1 1 1}
 
 # INPUTS THAT MUST FAIL
 test startup-2.1 {a reference stuck at 160 uA} -body {
@@ -69,6 +91,11 @@ test startup-2.4 {a missing file} -body {
 test startup-2.5 {a record cut off in the middle of a row} -body {
     lassign [startup_test::run startup_truncated.dat] status output
     list $status [string match "*has 2 fields*" $output] [string match "*ready_us*" $output]
+} -result {1 1 0}
+
+test startup-2.6 {one of two ramps never starts: no ready time at all} -body {
+    lassign [startup_test::run_many {startup_settles.dat startup_stuck_zero.dat}] status output
+    list $status [string match "*stuck_zero: *never reached 40 uA*" $output] [string match "*ready_us =*" $output]
 } -result {1 1 0}
 
 cleanupTests

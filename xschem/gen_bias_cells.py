@@ -78,13 +78,13 @@ def opamp():
     ]
     first = [
         mos("pfet_lvt", "MPT", "XT", "VPB", v, v, 10, 4, 2, "tail 4 uA, 2x MPB1"),
-        mos("pfet_lvt", "MP1", "XA", "INN", "XT", "XT", 5, 4, 1, "body at XT for tail headroom at 0.40 V in"),
-        mos("pfet_lvt", "MP2", "XO1", "INP", "XT", "XT", 5, 4, 1, "as MP1, 20 um2 against offset"),
-        mos("nfet", "MN1", "XA", "XA", g, g, 1, 2, 1, "mirror load, 2 uA, long for offset"),
-        mos("nfet", "MN2", "XO1", "XA", g, g, 1, 2, 1, "as MN1"),
+        mos("pfet_lvt", "MP1", "XA", "INN", "XT", "XT", 20, 12, 2, "240 um2 for 0.70 mV sigma of Vth; W/L 1.7 keeps VSD over 0.25 V; body at XT"),
+        mos("pfet_lvt", "MP2", "XO1", "INP", "XT", "XT", 20, 12, 2, "as MP1, the pair gives 1.0 mV of offset sigma"),
+        mos("nfet", "MN1", "XA", "XA", g, g, 5, 10, 1, "mirror load, 2 uA; long for low gm and 0.47 mV of Vth sigma"),
+        mos("nfet", "MN2", "XO1", "XA", g, g, 5, 10, 1, "as MN1"),
     ]
     second = [
-        mos("nfet", "MN3", "OUT", "XO1", g, g, 5, 2, 5, "5x MN1 at 10 uA, no systematic offset"),
+        mos("nfet", "MN3", "OUT", "XO1", g, g, 25, 10, 5, "5x MN1 at 10 uA, no systematic offset"),
         mos("pfet_lvt", "MP3", "OUT", "VPB", v, v, 25, 4, 5, "10 uA, 5x MPB1"),
         res("RZ", "XO1", "XZ", g, 0.35, P["rz_l"], "moves the Miller zero into the left half plane"),
         cap("CC", "XZ", "OUT", 30, 30, P["cc_mf"], "Miller cap, sets the loop crossover"),
@@ -93,17 +93,17 @@ def opamp():
 
 def refdev():
     v = "VDDA"; g = "VSSA"
-    ref = [mos("pfet_lvt", f"MREF{i}", "XREF", "VBPREF", v, v, 16, 4, 4, "unit source, 4 of them make 40 uA" if i == 1 else "as MREF1") for i in range(1, 5)]
+    ref = [mos("pfet_lvt", f"MREF{i}", "XREF", "VBPREF", v, v, 10, 10, 1, "10 uA; L = 10 against the mismatch with the copy" if i == 1 else "as MREF1") for i in range(1, 5)]
     ref += [mos("pfet_lvt", f"MREFC{i}", "RSET", "VBCREF", "XREF", v, 4, 0.5, 1, "unit cascode" if i == 1 else "as MREFC1") for i in range(1, 5)]
-    copy = [mos("pfet_lvt", f"MCOPY{i}", "XCOPY", "VBPREF", v, v, 16, 4, 4, "as MREF1, copy into the shared diode" if i == 1 else "as MCOPY1") for i in range(1, 5)]
+    copy = [mos("pfet_lvt", f"MCOPY{i}", "XCOPY", "VBPREF", v, v, 10, 10, 1, "as MREF1, copy into the shared diode" if i == 1 else "as MCOPY1") for i in range(1, 5)]
     copy += [mos("pfet_lvt", f"MCOPYC{i}", "VBN", "VBCREF", "XCOPY", v, 4, 0.5, 1, "as MREFC1" if i == 1 else "as MCOPYC1") for i in range(1, 5)]
     diode = [mos("nfet", f"MNC{i}", "VBN", "VBNC", f"XN", g, 8, 1, 1, "cascode, as in a row" if i == 1 else "as MNC1") for i in range(1, 5)]
-    diode += [mos("nfet", f"MND{i}", "XN", "VBN", g, g, 8, 2, 1, "row device, 10 uA, 4 of them as in a row" if i == 1 else "as MND1") for i in range(1, 5)]
+    diode += [mos("nfet", f"MND{i}", "XN", "VBN", g, g, 16, 4, 2, "row device, 10 uA, 4 of them as in a row" if i == 1 else "as MND1") for i in range(1, 5)]
     casc = [
-        mos("pfet_lvt", "MBP", "VBNC", "VBPREF", v, v, 8, 4, 2, "half a unit source, 5 uA"),
+        mos("pfet_lvt", "MBP", "VBNC", "VBPREF", v, v, 5, 10, 1, "an eighth of the reference, 5 uA"),
         res("RN", "VBNC", "XY", g, 0.35, P["rn_l"], "sets VDS of the NMOS mirror bottoms"),
-        mos("nfet", "MNY", "XY", "XY", g, g, 4, 2, 1, "half a row device, same density"),
-        mos("nfet", "MNS", "VBCREF", "XY", g, g, 4, 2, 1, "as MNY, 5 uA for the VBCREF branch"),
+        mos("nfet", "MNY", "XY", "XY", g, g, 8, 4, 1, "half a row device, same density"),
+        mos("nfet", "MNS", "VBCREF", "XY", g, g, 8, 4, 1, "as MNY, 5 uA for the VBCREF branch"),
         mos("pfet_lvt", "MPT", "XB", "VBCREF", v, v, 1.5, 4, 1, "half the triode device of a row"),
         mos("pfet_lvt", "MPC", "VBCREF", "VBCREF", "XB", v, 2, 0.5, 1, "half a cascode, same density"),
     ]
@@ -114,11 +114,11 @@ def row():
     rep = [mos("pfet_lvt", f"MS{i}", f"XS{i}", "VBP", v, v, 16, 4, 4, "unit source" if i == 1 else "as MS1") for i in range(1, 5)]
     rep += [mos("pfet_lvt", f"MC{i}", "VBP", "VBC", f"XS{i}", v, 4, 0.5, 1, "unit cascode" if i == 1 else "as MC1") for i in range(1, 5)]
     mirror = [mos("nfet", f"MNC{i}", "VBP", "VBNC", "XN", g, 8, 1, 1, "cascode, as in the shared diode" if i == 1 else "as MNC1") for i in range(1, 5)]
-    mirror += [mos("nfet", f"MND{i}", "XN", "VBN", g, g, 8, 2, 1, "row device, 10 uA" if i == 1 else "as MND1") for i in range(1, 5)]
+    mirror += [mos("nfet", f"MND{i}", "XN", "VBN", g, g, 16, 4, 2, "row device, 10 uA; 64 um2 each against row-to-row mismatch" if i == 1 else "as MND1") for i in range(1, 5)]
     cb = [
         mos("pfet_lvt", "MPT", "XB", "VBC", v, v, 3, 4, 1, "triode, sets VSD of the unit sources"),
         mos("pfet_lvt", "MPC", "VBC", "VBC", "XB", v, 4, 0.5, 1, "unit cascode replica"),
-        mos("nfet", "MNB", "VBC", "VBN", g, g, 8, 2, 1, "row device, no cascode: VBC is near 0.33 V at ss_cold"),
+        mos("nfet", "MNB", "VBC", "VBN", g, g, 16, 4, 2, "row device, no cascode: VBC is near 0.33 V at ss_cold"),
         cap("CBP", "VBP", v, 30, 30, 1, "VBP rides on VDDA"),
         cap("CBC", "VBC", v, 30, 30, 1, "VBC rides on VDDA"),
     ]
@@ -127,7 +127,7 @@ def row():
 def swbias():
     v = "VDDA"; g = "VSSA"
     pullup = [
-        mos("nfet", "MND", "XN", "VBN", g, g, 4, 2, 1, "half a row device, 5 uA"),
+        mos("nfet", "MND", "XN", "VBN", g, g, 8, 4, 1, "half a row device, 5 uA"),
         mos("nfet", "MNC", "VPD", "VBNC", "XN", g, 4, 1, 1, "half a row cascode"),
         mos("pfet_lvt", "MPD", "VPD", "VPD", v, v, P["pd_w"], 1, 1, "wide, so MPU sits near weak inversion and its boost is steep"),
         mos("pfet_lvt", "MPA", "XA", "VPD", v, v, 3*P["pd_w"], 1, 3, "15 uA into the replica and the shifter"),
@@ -138,7 +138,7 @@ def swbias():
     level = [
         mos("pfet_lvt", "MR", g, g, "XA", "XA", 0.42, 0.35, 1, "switch replica at 5x its density, VSWH sits 0.2 V over S"),
         mos("pfet_lvt", "MW", "VG", "VG", "XA", "XA", P["mw_w"], 0.35, 2, "shifter, lower density than MF, lifts VSWH about 30 mV above XA"),
-        mos("nfet", "MNW", "VG", "VBN", g, g, 3.2, 2, 1, "3.4 uA for the shifter"),
+        mos("nfet", "MNW", "VG", "VBN", g, g, 6.4, 4, 1, "3.4 uA for the shifter"),
         cap("CG", "VG", g, 30, 30, 1, "holds VG through the step"),
     ]
     out = [

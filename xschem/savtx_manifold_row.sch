@@ -243,9 +243,9 @@ C {devices/lab_pin.sym} 800 260 0 1 {name=l_MNC4_S lab=XN}
 C {devices/lab_pin.sym} 800 230 0 1 {name=l_MNC4_B lab=VSSA}
 T {as MNC1} 740 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 230 0 0 {name=MND1
-W=8
-L=2
-nf=1
+W=16
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -260,11 +260,11 @@ C {devices/lab_pin.sym} 1060 200 0 1 {name=l_MND1_D lab=XN}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l_MND1_G lab=VBN}
 C {devices/lab_pin.sym} 1060 260 0 1 {name=l_MND1_S lab=VSSA}
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l_MND1_B lab=VSSA}
-T {row device, 10 uA} 1000 280 0 0 0.2 0.2 {}
+T {row device, 10 uA; 64 um2 each against row-to-row mismatch} 1000 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 230 0 0 {name=MND2
-W=8
-L=2
-nf=1
+W=16
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -281,9 +281,9 @@ C {devices/lab_pin.sym} 1320 260 0 1 {name=l_MND2_S lab=VSSA}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l_MND2_B lab=VSSA}
 T {as MND1} 1260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 230 0 0 {name=MND3
-W=8
-L=2
-nf=1
+W=16
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -300,9 +300,9 @@ C {devices/lab_pin.sym} 1580 260 0 1 {name=l_MND3_S lab=VSSA}
 C {devices/lab_pin.sym} 1580 230 0 1 {name=l_MND3_B lab=VSSA}
 T {as MND1} 1520 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 230 0 0 {name=MND4
-W=8
-L=2
-nf=1
+W=16
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -358,9 +358,9 @@ C {devices/lab_pin.sym} 280 490 0 1 {name=l_MPC_D lab=VBC}
 C {devices/lab_pin.sym} 280 460 0 1 {name=l_MPC_B lab=VDDA}
 T {unit cascode replica} 220 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 460 0 0 {name=MNB
-W=8
-L=2
-nf=1
+W=16
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -177,9 +177,9 @@ C {devices/lab_pin.sym} 20 490 0 1 {name=l_MPT_D lab=XT}
 C {devices/lab_pin.sym} 20 460 0 1 {name=l_MPT_B lab=VDDA}
 T {tail 4 uA, 2x MPB1} -40 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 460 0 0 {name=MP1
-W=5
-L=4
-nf=1
+W=20
+L=12
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -194,11 +194,11 @@ C {devices/lab_pin.sym} 280 430 0 1 {name=l_MP1_S lab=XT}
 C {devices/lab_pin.sym} 240 460 0 0 {name=l_MP1_G lab=INN}
 C {devices/lab_pin.sym} 280 490 0 1 {name=l_MP1_D lab=XA}
 C {devices/lab_pin.sym} 280 460 0 1 {name=l_MP1_B lab=XT}
-T {body at XT for tail headroom at 0.40 V in} 220 510 0 0 0.2 0.2 {}
+T {240 um2 for 0.70 mV sigma of Vth; W/L 1.7 keeps VSD over 0.25 V; body at XT} 220 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 460 0 0 {name=MP2
-W=5
-L=4
-nf=1
+W=20
+L=12
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -213,10 +213,10 @@ C {devices/lab_pin.sym} 540 430 0 1 {name=l_MP2_S lab=XT}
 C {devices/lab_pin.sym} 500 460 0 0 {name=l_MP2_G lab=INP}
 C {devices/lab_pin.sym} 540 490 0 1 {name=l_MP2_D lab=XO1}
 C {devices/lab_pin.sym} 540 460 0 1 {name=l_MP2_B lab=XT}
-T {as MP1, 20 um2 against offset} 480 510 0 0 0.2 0.2 {}
+T {as MP1, the pair gives 1.0 mV of offset sigma} 480 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 460 0 0 {name=MN1
-W=1
-L=2
+W=5
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -232,10 +232,10 @@ C {devices/lab_pin.sym} 800 430 0 1 {name=l_MN1_D lab=XA}
 C {devices/lab_pin.sym} 760 460 0 0 {name=l_MN1_G lab=XA}
 C {devices/lab_pin.sym} 800 490 0 1 {name=l_MN1_S lab=VSSA}
 C {devices/lab_pin.sym} 800 460 0 1 {name=l_MN1_B lab=VSSA}
-T {mirror load, 2 uA, long for offset} 740 510 0 0 0.2 0.2 {}
+T {mirror load, 2 uA; long for low gm and 0.47 mV of Vth sigma} 740 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 460 0 0 {name=MN2
-W=1
-L=2
+W=5
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -254,8 +254,8 @@ C {devices/lab_pin.sym} 1060 460 0 1 {name=l_MN2_B lab=VSSA}
 T {as MN1} 1000 510 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 0 600 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 690 0 0 {name=MN3
-W=5
-L=2
+W=25
+L=10
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

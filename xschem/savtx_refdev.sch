@@ -14,9 +14,9 @@ C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VBN}
 C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=VBNC}
 T {REFERENCE} 0 -90 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MREF1
-W=16
-L=4
-nf=4
+W=10
+L=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -31,11 +31,11 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l_MREF1_S lab=VDDA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l_MREF1_G lab=VBPREF}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l_MREF1_D lab=XREF}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l_MREF1_B lab=VDDA}
-T {unit source, 4 of them make 40 uA} -40 50 0 0 0.2 0.2 {}
+T {10 uA; L = 10 against the mismatch with the copy} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MREF2
-W=16
-L=4
-nf=4
+W=10
+L=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -52,9 +52,9 @@ C {devices/lab_pin.sym} 280 30 0 1 {name=l_MREF2_D lab=XREF}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l_MREF2_B lab=VDDA}
 T {as MREF1} 220 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MREF3
-W=16
-L=4
-nf=4
+W=10
+L=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -71,9 +71,9 @@ C {devices/lab_pin.sym} 540 30 0 1 {name=l_MREF3_D lab=XREF}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l_MREF3_B lab=VDDA}
 T {as MREF1} 480 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 0 0 0 {name=MREF4
-W=16
-L=4
-nf=4
+W=10
+L=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -167,9 +167,9 @@ C {devices/lab_pin.sym} 1840 0 0 1 {name=l_MREFC4_B lab=VDDA}
 T {as MREFC1} 1780 50 0 0 0.2 0.2 {}
 T {COPY} 0 140 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 230 0 0 {name=MCOPY1
-W=16
-L=4
-nf=4
+W=10
+L=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -186,9 +186,9 @@ C {devices/lab_pin.sym} 20 260 0 1 {name=l_MCOPY1_D lab=XCOPY}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l_MCOPY1_B lab=VDDA}
 T {as MREF1, copy into the shared diode} -40 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 230 0 0 {name=MCOPY2
-W=16
-L=4
-nf=4
+W=10
+L=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -205,9 +205,9 @@ C {devices/lab_pin.sym} 280 260 0 1 {name=l_MCOPY2_D lab=XCOPY}
 C {devices/lab_pin.sym} 280 230 0 1 {name=l_MCOPY2_B lab=VDDA}
 T {as MCOPY1} 220 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 230 0 0 {name=MCOPY3
-W=16
-L=4
-nf=4
+W=10
+L=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -224,9 +224,9 @@ C {devices/lab_pin.sym} 540 260 0 1 {name=l_MCOPY3_D lab=XCOPY}
 C {devices/lab_pin.sym} 540 230 0 1 {name=l_MCOPY3_B lab=VDDA}
 T {as MCOPY1} 480 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 230 0 0 {name=MCOPY4
-W=16
-L=4
-nf=4
+W=10
+L=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -396,9 +396,9 @@ C {devices/lab_pin.sym} 800 490 0 1 {name=l_MNC4_S lab=XN}
 C {devices/lab_pin.sym} 800 460 0 1 {name=l_MNC4_B lab=VSSA}
 T {as MNC1} 740 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 460 0 0 {name=MND1
-W=8
-L=2
-nf=1
+W=16
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -415,9 +415,9 @@ C {devices/lab_pin.sym} 1060 490 0 1 {name=l_MND1_S lab=VSSA}
 C {devices/lab_pin.sym} 1060 460 0 1 {name=l_MND1_B lab=VSSA}
 T {row device, 10 uA, 4 of them as in a row} 1000 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 460 0 0 {name=MND2
-W=8
-L=2
-nf=1
+W=16
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -434,9 +434,9 @@ C {devices/lab_pin.sym} 1320 490 0 1 {name=l_MND2_S lab=VSSA}
 C {devices/lab_pin.sym} 1320 460 0 1 {name=l_MND2_B lab=VSSA}
 T {as MND1} 1260 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 460 0 0 {name=MND3
-W=8
-L=2
-nf=1
+W=16
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -453,9 +453,9 @@ C {devices/lab_pin.sym} 1580 490 0 1 {name=l_MND3_S lab=VSSA}
 C {devices/lab_pin.sym} 1580 460 0 1 {name=l_MND3_B lab=VSSA}
 T {as MND1} 1520 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 460 0 0 {name=MND4
-W=8
-L=2
-nf=1
+W=16
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -473,9 +473,9 @@ C {devices/lab_pin.sym} 1840 460 0 1 {name=l_MND4_B lab=VSSA}
 T {as MND1} 1780 510 0 0 0.2 0.2 {}
 T {CASCODE BIAS} 0 600 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 690 0 0 {name=MBP
-W=8
-L=4
-nf=2
+W=5
+L=10
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -490,7 +490,7 @@ C {devices/lab_pin.sym} 20 660 0 1 {name=l_MBP_S lab=VDDA}
 C {devices/lab_pin.sym} -20 690 0 0 {name=l_MBP_G lab=VBPREF}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l_MBP_D lab=VBNC}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l_MBP_B lab=VDDA}
-T {half a unit source, 5 uA} -40 740 0 0 0.2 0.2 {}
+T {an eighth of the reference, 5 uA} -40 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 260 690 0 0 {name=RN
 W=0.35
 L=65
@@ -502,8 +502,8 @@ C {devices/lab_pin.sym} 260 720 0 1 {name=l_RN_M lab=XY}
 C {devices/lab_pin.sym} 240 690 0 0 {name=l_RN_B lab=VSSA}
 T {sets VDS of the NMOS mirror bottoms} 220 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 690 0 0 {name=MNY
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -521,8 +521,8 @@ C {devices/lab_pin.sym} 540 720 0 1 {name=l_MNY_S lab=VSSA}
 C {devices/lab_pin.sym} 540 690 0 1 {name=l_MNY_B lab=VSSA}
 T {half a row device, same density} 480 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 690 0 0 {name=MNS
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -13,8 +13,8 @@ C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VBNC}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VSWH}
 T {PULL-UP} 0 -90 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MND
-W=4
-L=2
+W=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -161,8 +161,8 @@ C {devices/lab_pin.sym} 280 260 0 1 {name=l_MW_D lab=VG}
 C {devices/lab_pin.sym} 280 230 0 1 {name=l_MW_B lab=XA}
 T {shifter, lower density than MF, lifts VSWH about 30 mV above XA} 220 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 230 0 0 {name=MNW
-W=3.2
-L=2
+W=6.4
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

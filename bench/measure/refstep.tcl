@@ -31,6 +31,23 @@ proc refstep::edges {times volts} {
     return $edges
 }
 
+# START OF AN EDGE
+# The last record time before the crossing at which VREF still sits within 5% of the step of its
+# level before the edge. A step's response is judged up to here: after it, the current answers the
+# next edge, whose coupling through the op-amp's input pair can kick it either way.
+proc refstep::edge_start {times volts crossing level step} {
+    set start [lindex $times 0]
+    foreach t $times v $volts {
+        if {$t >= $crossing} {
+            break
+        }
+        if {abs($v - $level) <= 0.05 * abs($step)} {
+            set start $t
+        }
+    }
+    return $start
+}
+
 # Extreme of the current between two times, on the record's own points.
 proc refstep::extreme {times currents from to which} {
     set found {}
@@ -85,6 +102,9 @@ proc refstep::measure {path} {
         }
         set from [lindex $bounds $index+1]
         set to [lindex $bounds $index+2]
+        if {$index == 0} {
+            set to [refstep::edge_start $times $volts $to $vref_after [expr {$vref_after - $vref_before}]]
+        }
         if {$direction eq "up"} {
             set peak [refstep::extreme $times $currents $from $to max]
             set overshoot [expr {100.0 * ($peak - $after) / $step}]

@@ -66,21 +66,31 @@ proc startup::measure {path} {
         final_ua [expr {$final * 1e6}]]
 }
 
+# One record a supply ramp. The deck writes startup_fast.dat (100 ns ramp) and startup_slow.dat
+# (10 us ramp); each record's figures carry its name, and ready_us is the latest of them.
 proc startup::main {argv} {
-    if {[llength $argv] > 1} {
-        error "usage: tclsh startup.tcl ?FILE?"
-    }
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
+    if {[llength $argv] > 0} {
+        set paths $argv
     } elseif {[info exists ::env(SIGNOFF_DIR)]} {
-        set path [file join $::env(SIGNOFF_DIR) startup.dat]
+        set paths [list [file join $::env(SIGNOFF_DIR) startup_fast.dat] \
+            [file join $::env(SIGNOFF_DIR) startup_slow.dat]]
     } else {
         error "no file given and SIGNOFF_DIR is not set"
     }
-    set result [startup::measure $path]
-    puts [format "ramp_end_us = %.3f" [dict get $result ramp_end_us]]
-    puts [format "reference_final_ua = %.4f" [dict get $result final_ua]]
-    puts [format "ready_us = %.3f" [dict get $result ready_us]]
+    set latest {}
+    foreach path $paths {
+        set name [regsub {^startup_} [file rootname [file tail $path]] {}]
+        if {[catch {startup::measure $path} result]} {
+            error "$name: $result"
+        }
+        puts [format "ramp_end_%s_us = %.3f" $name [dict get $result ramp_end_us]]
+        puts [format "reference_final_%s_ua = %.4f" $name [dict get $result final_ua]]
+        puts [format "ready_%s_us = %.3f" $name [dict get $result ready_us]]
+        if {$latest eq "" || [dict get $result ready_us] > $latest} {
+            set latest [dict get $result ready_us]
+        }
+    }
+    puts [format "ready_us = %.3f" $latest]
 }
 
 if {[catch {startup::main $argv} message]} {

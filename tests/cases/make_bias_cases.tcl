@@ -42,7 +42,7 @@ proc ramp {t edge from to} {
 
 # REFERENCE STEPS
 # Edges at 1 us and 3 us, record to 5 us, 5 ns points plus the edge corners.
-proc refstep_case {name vref_levels current_levels first_shape second_shape} {
+proc refstep_case {name vref_levels current_levels first_shape second_shape {kick {}}} {
     global folder
     lassign $vref_levels v0 v1 v2
     lassign $current_levels i0 i1 i2
@@ -61,6 +61,9 @@ proc refstep_case {name vref_levels current_levels first_shape second_shape} {
         }
         set current [expr {$i0 + ($i1 - $i0) * [{*}$first_shape [expr {$t - 1e-6}]]
             + ($i2 - $i1) * [{*}$second_shape [expr {$t - 3e-6}]]}]
+        if {$kick ne ""} {
+            set current [expr {$current + [apply $kick $t]}]
+        }
         lappend rows [list $t $vref $current]
     }
     write_table [file join $folder $name] {time vref_volts reference_current} $rows
@@ -72,6 +75,11 @@ refstep_case refstep_down_first.dat {0.44 0.40 0.44} {44e-6 40e-6 44e-6} {second
 refstep_case refstep_overdamped.dat {0.40 0.44 0.40} {40e-6 44e-6 40e-6} first_order first_order
 refstep_case refstep_wrong_sign.dat {0.40 0.44 0.40} {40e-6 36e-6 40e-6} {second_order 0.03} {second_order 0.03}
 refstep_case refstep_no_step.dat {0.40 0.40 0.40} {40e-6 40e-6 40e-6} first_order first_order
+# No overshoot, but the current jumps 1 uA up at 3.0 us, halfway through the second VREF edge
+# (2.9995 to 3.0005 us), as when the edge couples into the reference gate. It belongs to the second
+# step, whose own direction is down, so neither step overshoots.
+refstep_case refstep_next_edge_kick.dat {0.40 0.44 0.40} {40e-6 44e-6 40e-6} first_order first_order \
+    {{t} {expr {abs($t - 3e-6) < 1e-12 ? 1e-6 : 0.0}}}
 
 # SUPPLY RAMPS
 # 0 to 1.8 V in 10 us, then 10 us at 1.8 V; 1 us points on the ramp, 20 ns after it.
