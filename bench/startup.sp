@@ -52,7 +52,7 @@ xswbias_slow vdda_slow 0 vbn_slow vbnc_slow vswh_slow savtx_swbias
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdda_fast) v(vdda_slow) @m.xref_fast.xdev.xmrefc1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xref_fast.xdev.xmrefc2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xref_fast.xdev.xmrefc3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xref_fast.xdev.xmrefc4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xdev.xmrefc1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xref_slow.xdev.xmrefc2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xref_slow.xdev.xmrefc3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xref_slow.xdev.xmrefc4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xamp.xmpb1.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdda_fast) v(vdda_slow) @m.xref_fast.xdev.xmrefc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_fast.xdev.xmrefc2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_fast.xdev.xmrefc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_fast.xdev.xmrefc4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xdev.xmrefc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xdev.xmrefc2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xdev.xmrefc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xdev.xmrefc4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xamp.xmpb1.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 5n 50u uic
 let target_current_wave = 0 * v(vdda_fast) + target_current
 let supply = v(vdda_fast)

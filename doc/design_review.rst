@@ -77,7 +77,7 @@ on ``signoff/pending``.
        offset.
      - minor
      - Shared devices at least 4 times a row device; systematic offset at most 0.5 mV.
-     - ``fullscale_mc`` (pending: missed in mismatch runs at ss_cold).
+     - ``fullscale_mc`` over 40 seeds at ss_cold (row 16).
    * - 10
      - A ``.tran`` with a 10 ps TSTEP takes hours for the whole DAC.
      - serious
@@ -120,3 +120,50 @@ on ``signoff/pending``.
      - The window ends 1 ns before the crossing, and every line of the sweep shares the same 2 ns
        edges.
      - ``tests/static.test`` (a sparse record with one step across each edge).
+   * - 16
+     - Full scale left its limit in 3 of 10 mismatch seeds at ss_cold (2.8 % sigma). The reference
+       loop's input offset was about 11 mV sigma against a 0.40 V reference, and the reference
+       PMOS, its copy and the shared NMOS diode added about 1 %. None of these average over the
+       units.
+     - serious
+     - Every device in series with the reference current is sized from the kit's mismatch
+       coefficients (doc/fullscale_mismatch.md): input pair lvt 20/12, loads 5/10, reference and
+       copy L = 10, every NMOS on VBN L = 4. The slice's sigma went from 1.97 % to 0.48 % over 40
+       seeds.
+     - ``fullscale_mc``, ``dnl`` and ``inl`` over 40 seeds at ss_cold in CI;
+       ``bench/analysis/fullscale_sensitivity.tcl`` for the shares.
+   * - 17
+     - The static bench's ``let`` lines read ``.meas`` results that were not vectors, so ngspice
+       reported errors, the run was void and the transient ran twice.
+     - serious
+     - The headroom figures are measured with ``meas`` inside the control section. The codes are
+       8 ns apart on shared 2 ns edges, so a run takes 2 to 3 minutes.
+     - ``fullscale`` and ``fullscale_zero`` at every corner and the 40 seeds of ``dnl``, ``inl``
+       and ``fullscale_mc``, all in CI.
+   * - 18
+     - Under trapezoidal integration the current into RSET and its 5 pF alternates at every time
+       step after a 100 ns VDDA ramp, and reads as a late or failed start-up. The bench tried only
+       a 10 us ramp.
+     - serious
+     - The start-up bench runs a 100 ns and a 10 us ramp in one transient under gear, reads the
+       reference cascodes' drain current and reports the later ready time. A 1 ms ramp was run
+       once outside CI (doc/crossings.md).
+     - ``startup`` at every corner at -40, 27 and 85 C; ``tests/startup.test`` (startup-1.4,
+       startup-2.6).
+   * - 19
+     - A 1 ns VREF edge couples through the op-amp's input pair onto RSET. Read as the current into
+       RSET and its 5 pF, that charge gave 240 to 350 % of overshoot, and the window of the first
+       step also caught the kick of the second edge.
+     - minor
+     - The refstep bench reads the reference cascodes' drain current, and a step's window ends
+       where the next VREF edge starts.
+     - ``refstep`` at every corner at -40, 27 and 85 C; ``tests/refstep.test`` (refstep-1.5).
+   * - 20
+     - Larger gates on the op-amp's output and a long second stage cut the loop's phase margin to
+       38 degrees at ff_hot, -40 C. A Miller capacitor left at one MIM unit makes the loop
+       unstable.
+     - serious
+     - MN3 follows the loads' L at 5 times their width, and CC stays five 30 x 30 um units. The
+       phase margin is 74.5 degrees or more at every corner and temperature.
+     - ``stability`` at every corner at -40, 27 and 85 C; the planted fault
+       ``tests/faults/opamp_cc_single.patch`` must fail it.
