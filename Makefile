@@ -8,7 +8,10 @@ export PDK_ROOT PDK
 
 LEAF_CELLS := savtx_opamp savtx_refdev savtx_manifold_row savtx_swbias savtx_unit_sw
 NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
-TYPED := spice/savtx_srcarray.spice spice/savtx_swarray.spice
+TYPED := spice/savtx_srcarray.spice spice/savtx_swarray.spice bench/srcarray_drains.inc
+LAYOUT := build/layout/savtx_srcarray.gds
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -17,9 +20,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 3400000)}' /proc/meminfo); \
 	echo $$(( memory < cores ? (memory > 0 ? memory : 1) : cores )))
 
-.PHONY: all netlists typed schematics demo static test unit signoff clean
+.PHONY: all netlists typed schematics layout layout-image demo static test unit signoff clean
 
-all: netlists typed decoder
+all: netlists typed decoder layout
 
 # LEAF CELLS FROM XSCHEM
 netlists: $(NETLISTS)
@@ -45,6 +48,25 @@ spice/savtx_srcarray.spice: spice/gen_srcarray.tcl
 
 spice/savtx_swarray.spice: spice/gen_swarray.tcl
 	tclsh $< > $@.tmp && mv $@.tmp $@
+
+bench/srcarray_drains.inc: bench/gen_srcarray_drains.tcl spice/wrap.tcl
+	tclsh $< > $@.tmp && mv $@.tmp $@
+
+# DRAWN SOURCE ARRAY
+# Magic returns 0 after an error in its script, so the rule removes the old GDS first and checks
+# that a new one was written.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/savtx_srcarray.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 \
+	    || { cat build/layout/magic.log; exit 1; }
+	test -s $@ || { cat build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+
+# Committed picture of the array, drawn by KLayout's Python module
+layout-image: $(LAYOUT) layout/plot_srcarray.py
+	$(PYTHON_EXE) layout/plot_srcarray.py $(LAYOUT) doc/srcarray_layout.png
 
 # DECODER
 include rtl/decoder.mk

@@ -44,25 +44,7 @@ xloadp OUTP VSSO VSSA sky130_fd_pr__res_high_po w=5.73 l=2.25
 xloadn OUTN VSSO VSSA sky130_fd_pr__res_high_po w=5.73 l=2.25
 
 * ESTIMATED WIRE LOADS
-* Row bias lines run along 18 sites (16 and the ring) at an assumed 12 um pitch: 216 um of
-* metal 2 at 0.15 fF/um.
-cwvbp0 VBP0 VDDA 32f
-cwvbc0 VBC0 VDDA 32f
-cwvbp1 VBP1 VDDA 32f
-cwvbc1 VBC1 VDDA 32f
-cwvbp2 VBP2 VDDA 32f
-cwvbc2 VBC2 VDDA 32f
-cwvbp3 VBP3 VDDA 32f
-cwvbc3 VBC3 VDDA 32f
-cwvbp4 VBP4 VDDA 32f
-cwvbc4 VBC4 VDDA 32f
-cwvbp5 VBP5 VDDA 32f
-cwvbc5 VBC5 VDDA 32f
-cwvbp6 VBP6 VDDA 32f
-cwvbc6 VBC6 VDDA 32f
-cwvbp7 VBP7 VDDA 32f
-cwvbc7 VBC7 VDDA 32f
-* VBN and VBNC run from the reference down the manifold column, about 8 x 12 um plus 100 um.
+* VBN and VBNC run outside the extracted array, about 8 x 12 um plus 100 um down the manifold.
 cwvbn VBN VSSA 30f
 cwvbnc VBNC VSSA 30f
 .ends savtx_core
