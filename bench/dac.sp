@@ -72,8 +72,9 @@ cfiltn outn 0 2p
 .tran 5n {dac_stop}
 .control
 set num_threads=1
-* The decoder's XSPICE devices would cut trtol to 1 and multiply the time points.
-set xtrtol=14
+* The decoder's XSPICE devices would cut trtol to 1 and multiply the time points. At 14, a 0.5 to
+* 0.9 ns step across a clock rise flipped the latches of four rows (ss_cold, extracted array).
+set xtrtol=7
 run
 
 

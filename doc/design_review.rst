@@ -167,3 +167,25 @@ on ``signoff/pending``.
        phase margin is 74.5 degrees or more at every corner and temperature.
      - ``stability`` at every corner at -40, 27 and 85 C; the planted fault
        ``tests/faults/opamp_cc_single.patch`` must fail it.
+   * - 21
+     - A truncation factor of 14 let the dac bench step 0.5 to 0.9 ns through a clock rise, and
+       the latches of four rows closed to the wrong state (code 44 read as 108 at ss_cold on the
+       extracted array).
+     - serious
+     - ``set xtrtol=7`` in the dac bench.
+     - ``works`` and ``works_tt`` at every corner in CI on the extracted array.
+   * - 22
+     - Magic extracts a unit source as four devices of W = 4 um, while the row replica was one
+       device of W = 16 um with nf = 4. The kit's corner shift of Vth depends on W, so at ss_cold
+       the extracted array lost 0.6 % of full scale against its replica.
+     - serious
+     - The row replica and the schematic array are written finger by finger, as the layout
+       extracts.
+     - ``fullscale`` at every corner on the extracted array; ``static`` with ``--schematic``
+       at ss_cold gives the same full scale within 0.01 %.
+   * - 23
+     - The extracted row lines carry about 318 fF (VBP) and 93 fF (VBC) against the 32 fF that
+       was estimated for each.
+     - minor
+     - The estimates are removed and the benches simulate the extraction.
+     - ``settle``, ``ripple`` and ``psrr10`` at every corner in CI on the extracted array.

@@ -27,7 +27,9 @@ for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $columns} {incr c} {
         set k [expr {$columns * $r + $c}]
         set drain [expr {$k == $rows * $columns - 1 ? "SDUM" : "S$k"}]
-        puts [pfet XMS$k MID$k VBP$r VDDA VDDA 16 4 4]
+        foreach finger {A B C D} {
+            puts [pfet XMS$k$finger MID$k VBP$r VDDA VDDA 4 4 1]
+        }
         puts [pfet XMC$k $drain VBC$r MID$k VDDA 4 0.5 1]
     }
 }

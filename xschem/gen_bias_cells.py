@@ -111,7 +111,9 @@ def refdev():
 
 def row():
     v = "VDDA"; g = "VSSA"
-    rep = [mos("pfet_lvt", f"MS{i}", f"XS{i}", "VBP", v, v, 16, 4, 4, "unit source" if i == 1 else "as MS1") for i in range(1, 5)]
+    rep = [mos("pfet_lvt", f"MS{i}{f}", f"XS{i}", "VBP", v, v, 4, 4, 1,
+               "one finger of a unit source, a device of its own as the array extracts" if (i, f) == (1, "A") else "as MS1A")
+           for i in range(1, 5) for f in "ABCD"]
     rep += [mos("pfet_lvt", f"MC{i}", "VBP", "VBC", f"XS{i}", v, 4, 0.5, 1, "unit cascode" if i == 1 else "as MC1") for i in range(1, 5)]
     mirror = [mos("nfet", f"MNC{i}", "VBP", "VBNC", "XN", g, 8, 1, 1, "cascode, as in the shared diode" if i == 1 else "as MNC1") for i in range(1, 5)]
     mirror += [mos("nfet", f"MND{i}", "XN", "VBN", g, g, 16, 4, 2, "row device, 10 uA; 64 um2 each against row-to-row mismatch" if i == 1 else "as MND1") for i in range(1, 5)]

@@ -17,3 +17,7 @@ The bench runs two copies of the bias section in one transient, one on a 100 ns 
 the 10 us ramp, under `.option method=gear`, and reads the drain current of the reference
 cascodes, which excludes the capacitor's current. The post script prints both ready times and
 `ready_us` as the later one. A 1 ms ramp, run once outside CI, is in doc/crossings.md.
+
+The refstep bench keeps trapezoidal integration, so that real ringing of the loop is not damped
+away, and reads the same cascode current, which cannot carry the capacitor's alternation. The loop
+bench is an AC analysis and has no time step.
