@@ -57,7 +57,9 @@ cfiltn outn 0 2p
 + v(xcore.xref.vbpref) v(xcore.vswh) v(xcore.vbp0) v(xcore.vbc0) v(xcore.vbn)
 * The settled value at the end of each code is what counts, so the time step is left loose.
 * A relative tolerance of 2e-3 saves about a tenth of the iterations and moved no code by more
-* than 0.001 LSB (tt, schematic design runs).
+* than 0.001 LSB (tt, schematic design runs). At the row-boundary codes of the slow-hot and
+* fast-cold crossings the loose steps read up to 0.075 LSB of DNL, where trtol=7 and reltol=1e-4
+* read 0.005 (doc/crossings.md); at ss_cold the mismatch seeds moved by 0.005 LSB at most.
 .option klu trtol=30 reltol=2e-3
 .tran 10n {static_stop}
 .csparam headroom_at = {static_stop - 1n}

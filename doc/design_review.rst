@@ -189,3 +189,19 @@ on ``signoff/pending``.
      - minor
      - The estimates are removed and the benches simulate the extraction.
      - ``settle``, ``ripple`` and ``psrr10`` at every corner in CI on the extracted array.
+   * - 24
+     - Full scale is 0.6 % high at ff_hot, and the 40 mismatch seeds of ``fullscale_mc`` run at
+       ss_cold only, so the upper side of the limit is judged without mismatch. Over seeds 1 to 10
+       the highest at ff_hot (seed 3) was 0.020 mA inside the limit, against 0.023 mA for the
+       lowest at ss_cold.
+     - minor
+     - None in the circuit. The margin is recorded, with an estimate of 1.289 mA for the highest
+       of 40 seeds at ff_hot.
+     - doc/crossings.md (10 seeds at tt, ss_cold and ff_hot, schematic, commit 3a9597b).
+   * - 25
+     - The corner crossings (ss at 1.62 V and 85 C, ff at 1.62 V and -40 C, and passives against
+       transistors) are not in CI. The lowest phase margin among them was 71.0 degrees (ss,
+       1.62 V, -40 C, res and cap low).
+     - minor
+     - Every bench was run once at four crossings and met every row.
+     - doc/crossings.md (schematic, commit 3a9597b).
