@@ -23,46 +23,60 @@ CODE[6:0] --> savtx_decoder (SystemVerilog, registers on DCLK)
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), with the kit's models and estimated
-wire loads, from the CI run of commit 3eac1c9 (`signoff run`, whole, on a clean clone; 23 minutes
-and 138 CPU minutes on 8 cores). It ended SIGNOFF OPEN, with every failing row on the pending list.
+All figures are from the CI run of commit 2b4bcfa (`bash .ci/run` on a clean clone, 35 minutes
+and 213 CPU minutes on 8 cores). It ended SIGNOFF OPEN for signoff/savtx.toml, with only the
+model and flow rows failing, both on the pending list, and SIGNOFF PASS for
+signoff/savtx_array.toml. The dac, static and ripple benches simulate the source array as Magic
+extracts it (capacitance only) and the other blocks from their schematics. signoff's own table
+labels these rows "met on the schematic", although its netlist of savtx_srcarray is the
+extraction. The loop, refstep and startup benches contain no array and are schematic throughout.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Settled error over the code sequence | 0.5 LSB | 0.0008 | 0.0009 | 0.0016 |
-| Settling of the 0 to 127 and 127 to 0 steps | 40 ns | 3.73 | 4.29 | 3.84 |
-| Power from VDDA and VDDL over the sine | 6 mW (tt) | 3.40 | 3.02 | 3.81 |
-| VCCD power (printed beside) | | 0.015 mW | 0.012 mW | 0.020 mW |
-| Hold margin at the latches (printed beside) | 1 ns | 1.51 | 3.18 | 2.26 |
-| VSWH droop after a full-scale step (printed beside) | | 44 mV | 38 mV | 72 mV |
-| Full scale at code 127, nominal | 1.2319 to 1.3081 mA | 1.2729 | 1.2696 | 1.2801 |
-| Full scale at code 0, sign reversed, nominal | 1.2319 to 1.3081 mA | 1.2729 | 1.2696 | 1.2801 |
-| DNL, nominal (printed) | | 0.0002 | 0.0021 | 0.0002 |
-| INL, nominal (printed) | | 0.0006 | 0.0025 | 0.0018 |
-| Ripple at 1 MHz for 50 mV on VDDA | 2.5 mV | 0.50 | 0.67 | 0.40 |
-| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 53.2 | 50.7 | 55.6 |
-| Reference loop phase margin, -40/27/85 C | 55 deg | 91.1/91.2/91.3 | 92.9/92.9/92.9 | 88.2/88.5/89.0 |
-| Reference step overshoot, worst of -40/27/85 C | 5 % | 0.052 | 0.051 | 0.054 |
-| Start-up to 1 % of VREF/RSET, worst of -40/27/85 C | 20 us | 1.21 | 1.48 | 0.99 |
+| Settled error over the code sequence (extracted) | 0.5 LSB | 0.0072 | 0.0045 | 0.0149 |
+| Settling of the 0 to 127 and 127 to 0 steps (extracted) | 40 ns | 4.03 | 4.25 | 4.18 |
+| Power from VDDA and VDDL over the sine (extracted) | 6 mW (tt) | 3.40 | 3.02 | 3.80 |
+| VCCD power, printed beside (extracted) | | 0.015 mW | 0.012 mW | 0.020 mW |
+| Hold margin at the latches, printed beside (extracted) | 1 ns | 2.31 | 3.60 | 1.68 |
+| VSWH droop after a full-scale step, printed beside (extracted) | | 43 mV | 40 mV | 65 mV |
+| Full scale at code 127, nominal (extracted) | 1.2319 to 1.3081 mA | 1.2703 | 1.2667 | 1.2773 |
+| Full scale at code 0, sign reversed, nominal (extracted) | 1.2319 to 1.3081 mA | 1.2704 | 1.2668 | 1.2775 |
+| DNL, nominal, printed (extracted) | | 0.0017 | 0.0019 | 0.0028 |
+| INL, nominal, printed (extracted) | | 0.0037 | 0.0032 | 0.0070 |
+| Ripple at 1 MHz for 50 mV on VDDA (extracted) | 2.5 mV | 0.40 | 0.50 | 0.32 |
+| Rejection of 10 MHz VDDA ripple, stretch (extracted) | 30 dB | 80.5 | 76.5 | 86.3 |
+| Reference loop phase margin, -40/27/85 C (schematic) | 55 deg | 79.1/80.3/81.0 | 82.5/83.4/83.8 | 74.5/76.2/78.1 |
+| Reference step overshoot, worst of -40/27/85 C (schematic) | 5 % | 0.003 | 0.023 | 0.000 |
+| Start-up to 1 % of VREF/RSET, worst of -40/27/85 C and of the 100 ns and 10 us ramps (schematic) | 20 us | 1.74 | 2.20 | 1.54 |
 | Decoder mismatches over 128 codes (Icarus) | 0 | 0 | | |
 | Decoder output bits unknown after reset (Icarus) | 0 | 0 | | |
 
-Mismatch, 40 fixed seeds at ss_cold, same CI run:
+Mismatch, 40 fixed seeds at ss_cold, same CI run, extracted array:
 
 | Row | Limit | Worst | Range |
 |---|---|---|---|
-| DNL | 0.5 LSB | 0.039 (seed 7) | 0.020 to 0.039 |
-| INL | 1.0 LSB | 0.552 (seed 7) | 0.112 to 0.552 |
-| Full scale | 1.2319 to 1.3081 mA | 1.1991 (seed 34), missed | 1.1991 to 1.3226 |
+| DNL | 0.5 LSB | 0.033 (seed 23) | 0.017 to 0.033 |
+| INL | 1.0 LSB | 0.394 (seed 5) | 0.069 to 0.394 |
+| Full scale | 1.2319 to 1.3081 mA | 1.2493 (seed 34) | 1.2493 to 1.2813 |
 
-The full scale in mismatch runs is the open row. The reference current follows the reference
-loop's input offset seed by seed, and the op-amp and shared mirror devices are still to be sized
-from the kit's mismatch coefficients.
+The drawn array alone (signoff/savtx_array.toml, same CI run) has no DRC error, matches its
+schematic in LVS, and gives a one-sigma spread of the 127 unit currents from 0.48 to 0.83 % in
+three seeds at each corner, against its own limit of 1.5 %. It measures 391 by 67 um (26,203 um2).
+Antenna and density rules were not run on it. Its planted fault and the two of the main configuration (a
+decoder column swap and a Miller capacitor left at one unit) are each caught.
+
+The reference loop and the shared mirrors are sized from the kit's mismatch coefficients
+([doc/fullscale_mismatch.md](doc/fullscale_mismatch.md)). Every bench was also run once at four
+corner crossings outside CI, and the static bench with 10 seeds at tt and ff_hot
+([doc/crossings.md](doc/crossings.md), schematic of commit 3a9597b). ss_cold is the worst corner
+for DNL and INL but not for the upper side of full scale, which ff_hot approaches.
 
 A whole-DAC transient holds about 2.9 GB, so `make test` limits signoff's parallel jobs by free
-memory as well as cores. In that run each dac run took about 6 minutes of one core, a static run
-2 to 3 and a ripple run about 5. The static bench ([bench/static.sp](bench/static.sp)) sweeps all
-128 codes on transistors, each held for 8 ns with the latches transparent, and runs 43 times in CI.
+memory as well as cores. In that run a dac run took 9 to 10 minutes of one core, a static run
+about 3 and a ripple run about 8. The static bench ([bench/static.sp](bench/static.sp)) sweeps all
+128 codes on transistors, each held for 8 ns with the latches transparent, and runs 43 times in
+CI. By CPU time a 2-core machine would need about 110 minutes, close to CI's limit of 120; this
+was not tried.
 
 ## Blocks
 
@@ -74,7 +88,7 @@ memory as well as cores. In that run each dac run took about 6 minutes of one co
 | manifold row | [xschem/savtx_manifold_row.sch](xschem/savtx_manifold_row.sch) | [bench/static.sp](bench/static.sp) |
 | switch bias | [xschem/savtx_swbias.sch](xschem/savtx_swbias.sch) | [bench/dac.sp](bench/dac.sp) |
 | unit switch cell | [xschem/savtx_unit_sw.sch](xschem/savtx_unit_sw.sch) | [bench/dac.sp](bench/dac.sp) |
-| source array | [spice/savtx_srcarray.spice](spice/savtx_srcarray.spice) (typed out by [spice/gen_srcarray.tcl](spice/gen_srcarray.tcl)) | [bench/static.sp](bench/static.sp) |
+| source array | [spice/savtx_srcarray.spice](spice/savtx_srcarray.spice) (typed out by [spice/gen_srcarray.tcl](spice/gen_srcarray.tcl)), drawn by [layout/savtx_srcarray.tcl](layout/savtx_srcarray.tcl) ([doc/srcarray_layout.md](doc/srcarray_layout.md)) | [bench/static.sp](bench/static.sp), [bench/srcarray.sp](bench/srcarray.sp) |
 | switch array | [spice/savtx_swarray.spice](spice/savtx_swarray.spice) (typed out by [spice/gen_swarray.tcl](spice/gen_swarray.tcl)) | [bench/dac.sp](bench/dac.sp) |
 | clock and data buffers | [spice/savtx_clkdata.spice](spice/savtx_clkdata.spice) | [bench/dac.sp](bench/dac.sp) |
 | core | [spice/savtx_core.spice](spice/savtx_core.spice) | [bench/dac.sp](bench/dac.sp), [bench/ripple.sp](bench/ripple.sp) |
@@ -87,13 +101,13 @@ during design in [doc/failures](doc/failures).
 ## Use
 
 ```
-make          # netlists from xschem, typed-out arrays, the Verilated decoder
+make          # netlists from xschem, typed-out arrays, the Verilated decoder, the array's GDS
 make demo     # the whole DAC at tt, with its figures
 make static   # one static sweep at one corner (CORNER=tt), without mismatch
 make test     # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
 The project needs `signoff`, the team's sign-off command, beside xschem, ngspice 45, Verilator,
-Icarus Verilog, tclsh with tcllib and the sky130A PDK under `PDK_ROOT`. Only a run whose last line
+Icarus Verilog, Magic, netgen, KLayout, tclsh with tcllib and the sky130A PDK under `PDK_ROOT`. Only a run whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 [signoff/pending](signoff/pending), which lists what is not met or not built yet.
