@@ -128,8 +128,8 @@ on ``signoff/pending``.
      - serious
      - Every device in series with the reference current is sized from the kit's mismatch
        coefficients (doc/fullscale_mismatch.md): input pair lvt 20/12, loads 5/10, reference and
-       copy L = 10, every NMOS on VBN L = 4. The slice's sigma went from 1.97 % to 0.48 % over 40
-       seeds.
+       copy L = 10, every NMOS on VBN L = 4. Over 40 seeds the static bench on the extracted
+       array read 1.2493 to 1.2813 mA and INL at most 0.394 LSB (CI run of 2b4bcfa).
      - ``fullscale_mc``, ``dnl`` and ``inl`` over 40 seeds at ss_cold in CI;
        ``bench/analysis/fullscale_sensitivity.tcl`` for the shares.
    * - 17

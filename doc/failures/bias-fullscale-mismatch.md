@@ -22,5 +22,6 @@ bias branches) went from L = 2 to L = 4 at the same current density. The larger 
 reference moved the op-amp's output pole down, and the first cut lost its phase margin (38
 degrees at ff_hot, -40 C). Loads that were too long (2/10) also left the input pair with 55 mV of
 VSD at ff_hot, 85 C. The loop bench across the corners and temperatures chose the final sizes,
-with a phase margin of 74.5 degrees or more. The 40-seed full-scale slice at ss_cold now reads
-1.2520 to 1.2775 mA.
+with a phase margin of 74.5 degrees or more. In the CI run of commit 2b4bcfa the 40 seeds of the
+static bench at ss_cold, on the extracted array, read 1.2493 to 1.2813 mA with INL at most
+0.394 LSB.
