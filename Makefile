@@ -20,7 +20,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 3400000)}' /proc/meminfo); \
 	echo $$(( memory < cores ? (memory > 0 ? memory : 1) : cores )))
 
-.PHONY: all netlists typed schematics layout layout-image demo static test unit signoff clean
+.PHONY: all netlists typed schematic-images layout layout-image demo static test unit signoff clean
 
 all: netlists typed decoder layout
 
@@ -34,11 +34,19 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem $*.sch
 	test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-# TYPED-OUT SCHEMATICS
-# The leaf schematics are typed out by short scripts and committed; this remakes them in place.
-schematics:
-	cd xschem && tclsh gen_unit_sw.tcl savtx_unit_sw.sch
-	cd xschem && python3 gen_bias_cells.py
+# SCHEMATIC PICTURES
+# xschem writes SVG without an X display; ImageMagick renders it. Needs the DejaVu fonts.
+schematic-images: $(LEAF_CELLS:%=doc/schematic_%.png)
+
+doc/schematic_%.png: xschem/%.sch xschem/xschemrc xschem/svg_inline.awk
+	mkdir -p build/images $(HOME)/.xschem
+	rm -f build/images/$*.svg
+	cd xschem && xschem -q -x --rcfile xschemrc --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	    --command 'xschem zoom_full; xschem print svg ../build/images/$*.svg 1560 1560' $*.sch > /dev/null
+	test -s build/images/$*.svg || { echo "xschem wrote no picture of $*"; exit 1; }
+	awk -f xschem/svg_inline.awk build/images/$*.svg > build/images/$*.inline.svg
+	convert -background white build/images/$*.inline.svg -flatten -trim +repage \
+	    -bordercolor white -border 16 -depth 8 $@
 
 # TYPED-OUT NETLISTS
 typed: $(TYPED)
@@ -70,6 +78,7 @@ layout-image: $(LAYOUT) layout/plot_srcarray.py
 
 # DECODER
 include rtl/decoder.mk
+include flow/flow.mk
 
 # RUNS
 demo: all
@@ -84,8 +93,8 @@ unit:
 	tclsh tests/all.tcl
 
 test: all unit
-	$(MAKE) -B schematics typed
-	git diff --exit-code -- $(TYPED) xschem
+	$(MAKE) -B typed
+	git diff --exit-code -- $(TYPED)
 	status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run -j $(JOBS) $$config || status=1; \

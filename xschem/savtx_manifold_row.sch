@@ -1,19 +1,248 @@
-v {xschem version=3.4.5 file_version=1.2
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/gen_bias_cells.py} -300 -200 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
-C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSSA}
-C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VBN}
-C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VBNC}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VBP}
-C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=VBC}
-T {REPLICA} 0 -90 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MS1A
+T {REPLICA} -40 -680 0 0 0.45 0.45 {}
+T {MS1A to MS4D: one finger of a
+unit source, a device of its own
+as the array extracts} 680 -300 0 0 0.2 0.2 {}
+T {MC1 to MC4:
+unit cascode} 120 -290 0 0 0.2 0.2 {}
+T {VBP rides
+on VDDA} -190 -390 0 0 0.2 0.2 {}
+T {NMOS MIRROR} 630 -170 0 0 0.45 0.45 {}
+T {MNC1 to MNC4: cascode,
+as in the shared diode} 630 -70 0 0 0.2 0.2 {}
+T {MND1 to MND4: row device, 10 uA;
+64 um2 each against row-to-row
+mismatch} 630 110 0 0 0.2 0.2 {}
+T {CASCODE BIAS} 2450 -680 0 0 0.45 0.45 {}
+T {triode, sets VSD of
+the unit sources} 2630 -470 0 0 0.2 0.2 {}
+T {unit cascode
+replica} 2630 -340 0 0 0.2 0.2 {}
+T {row device, no cascode:
+VBC is near 0.33 V
+at ss_cold} 2630 90 0 0 0.2 0.2 {}
+T {VBC rides
+on VDDA} 2340 -390 0 0 0.2 0.2 {}
+N -560 -560 2590 -560 {lab=VDDA}
+N -560 240 2590 240 {lab=VSSA}
+N -80 -500 2030 -500 {lab=VBP}
+N 0 -560 0 -470 {lab=VDDA}
+N 0 -440 20 -440 {lab=VDDA}
+N 20 -470 20 -440 {lab=VDDA}
+N 0 -470 20 -470 {lab=VDDA}
+N -40 -500 -40 -440 {lab=VBP}
+N 0 -410 0 -360 {lab=XS1}
+N 130 -560 130 -470 {lab=VDDA}
+N 130 -440 150 -440 {lab=VDDA}
+N 150 -470 150 -440 {lab=VDDA}
+N 130 -470 150 -470 {lab=VDDA}
+N 90 -500 90 -440 {lab=VBP}
+N 130 -410 130 -360 {lab=XS1}
+N 260 -560 260 -470 {lab=VDDA}
+N 260 -440 280 -440 {lab=VDDA}
+N 280 -470 280 -440 {lab=VDDA}
+N 260 -470 280 -470 {lab=VDDA}
+N 220 -500 220 -440 {lab=VBP}
+N 260 -410 260 -360 {lab=XS1}
+N 390 -560 390 -470 {lab=VDDA}
+N 390 -440 410 -440 {lab=VDDA}
+N 410 -470 410 -440 {lab=VDDA}
+N 390 -470 410 -470 {lab=VDDA}
+N 350 -500 350 -440 {lab=VBP}
+N 390 -410 390 -360 {lab=XS1}
+N 0 -360 130 -360 {lab=XS1}
+N 130 -360 260 -360 {lab=XS1}
+N 260 -360 390 -360 {lab=XS1}
+N 0 -360 0 -310 {lab=XS1}
+N -40 -330 -40 -280 {lab=VBC}
+N 0 -280 20 -280 {lab=VDDA}
+N 20 -280 20 -235 {lab=VDDA}
+N 0 -250 0 -200 {lab=VBP}
+N 560 -560 560 -470 {lab=VDDA}
+N 560 -440 580 -440 {lab=VDDA}
+N 580 -470 580 -440 {lab=VDDA}
+N 560 -470 580 -470 {lab=VDDA}
+N 520 -500 520 -440 {lab=VBP}
+N 560 -410 560 -360 {lab=XS2}
+N 690 -560 690 -470 {lab=VDDA}
+N 690 -440 710 -440 {lab=VDDA}
+N 710 -470 710 -440 {lab=VDDA}
+N 690 -470 710 -470 {lab=VDDA}
+N 650 -500 650 -440 {lab=VBP}
+N 690 -410 690 -360 {lab=XS2}
+N 820 -560 820 -470 {lab=VDDA}
+N 820 -440 840 -440 {lab=VDDA}
+N 840 -470 840 -440 {lab=VDDA}
+N 820 -470 840 -470 {lab=VDDA}
+N 780 -500 780 -440 {lab=VBP}
+N 820 -410 820 -360 {lab=XS2}
+N 950 -560 950 -470 {lab=VDDA}
+N 950 -440 970 -440 {lab=VDDA}
+N 970 -470 970 -440 {lab=VDDA}
+N 950 -470 970 -470 {lab=VDDA}
+N 910 -500 910 -440 {lab=VBP}
+N 950 -410 950 -360 {lab=XS2}
+N 560 -360 690 -360 {lab=XS2}
+N 690 -360 820 -360 {lab=XS2}
+N 820 -360 950 -360 {lab=XS2}
+N 560 -360 560 -310 {lab=XS2}
+N 520 -330 520 -280 {lab=VBC}
+N 560 -280 580 -280 {lab=VDDA}
+N 580 -280 580 -235 {lab=VDDA}
+N 560 -250 560 -200 {lab=VBP}
+N 1120 -560 1120 -470 {lab=VDDA}
+N 1120 -440 1140 -440 {lab=VDDA}
+N 1140 -470 1140 -440 {lab=VDDA}
+N 1120 -470 1140 -470 {lab=VDDA}
+N 1080 -500 1080 -440 {lab=VBP}
+N 1120 -410 1120 -360 {lab=XS3}
+N 1250 -560 1250 -470 {lab=VDDA}
+N 1250 -440 1270 -440 {lab=VDDA}
+N 1270 -470 1270 -440 {lab=VDDA}
+N 1250 -470 1270 -470 {lab=VDDA}
+N 1210 -500 1210 -440 {lab=VBP}
+N 1250 -410 1250 -360 {lab=XS3}
+N 1380 -560 1380 -470 {lab=VDDA}
+N 1380 -440 1400 -440 {lab=VDDA}
+N 1400 -470 1400 -440 {lab=VDDA}
+N 1380 -470 1400 -470 {lab=VDDA}
+N 1340 -500 1340 -440 {lab=VBP}
+N 1380 -410 1380 -360 {lab=XS3}
+N 1510 -560 1510 -470 {lab=VDDA}
+N 1510 -440 1530 -440 {lab=VDDA}
+N 1530 -470 1530 -440 {lab=VDDA}
+N 1510 -470 1530 -470 {lab=VDDA}
+N 1470 -500 1470 -440 {lab=VBP}
+N 1510 -410 1510 -360 {lab=XS3}
+N 1120 -360 1250 -360 {lab=XS3}
+N 1250 -360 1380 -360 {lab=XS3}
+N 1380 -360 1510 -360 {lab=XS3}
+N 1120 -360 1120 -310 {lab=XS3}
+N 1080 -330 1080 -280 {lab=VBC}
+N 1120 -280 1140 -280 {lab=VDDA}
+N 1140 -280 1140 -235 {lab=VDDA}
+N 1120 -250 1120 -200 {lab=VBP}
+N 1680 -560 1680 -470 {lab=VDDA}
+N 1680 -440 1700 -440 {lab=VDDA}
+N 1700 -470 1700 -440 {lab=VDDA}
+N 1680 -470 1700 -470 {lab=VDDA}
+N 1640 -500 1640 -440 {lab=VBP}
+N 1680 -410 1680 -360 {lab=XS4}
+N 1810 -560 1810 -470 {lab=VDDA}
+N 1810 -440 1830 -440 {lab=VDDA}
+N 1830 -470 1830 -440 {lab=VDDA}
+N 1810 -470 1830 -470 {lab=VDDA}
+N 1770 -500 1770 -440 {lab=VBP}
+N 1810 -410 1810 -360 {lab=XS4}
+N 1940 -560 1940 -470 {lab=VDDA}
+N 1940 -440 1960 -440 {lab=VDDA}
+N 1960 -470 1960 -440 {lab=VDDA}
+N 1940 -470 1960 -470 {lab=VDDA}
+N 1900 -500 1900 -440 {lab=VBP}
+N 1940 -410 1940 -360 {lab=XS4}
+N 2070 -560 2070 -470 {lab=VDDA}
+N 2070 -440 2090 -440 {lab=VDDA}
+N 2090 -470 2090 -440 {lab=VDDA}
+N 2070 -470 2090 -470 {lab=VDDA}
+N 2030 -500 2030 -440 {lab=VBP}
+N 2070 -410 2070 -360 {lab=XS4}
+N 1680 -360 1810 -360 {lab=XS4}
+N 1810 -360 1940 -360 {lab=XS4}
+N 1940 -360 2070 -360 {lab=XS4}
+N 1680 -360 1680 -310 {lab=XS4}
+N 1640 -330 1640 -280 {lab=VBC}
+N 1680 -280 1700 -280 {lab=VDDA}
+N 1700 -280 1700 -235 {lab=VDDA}
+N 1680 -250 1680 -200 {lab=VBP}
+N -40 -330 2490 -330 {lab=VBC}
+N -300 -560 -300 -410 {lab=VDDA}
+N -300 -350 -300 -300 {lab=VBP}
+N -300 -300 -80 -300 {lab=VBP}
+N -80 -500 -80 -200 {lab=VBP}
+N -80 -200 0 -200 {lab=VBP}
+N 0 -200 130 -200 {lab=VBP}
+N 130 -200 260 -200 {lab=VBP}
+N 260 -200 390 -200 {lab=VBP}
+N 390 -200 520 -200 {lab=VBP}
+N 520 -200 560 -200 {lab=VBP}
+N 560 -200 1120 -200 {lab=VBP}
+N 1120 -200 1680 -200 {lab=VBP}
+N 130 -200 130 -90 {lab=VBP}
+N 90 -130 90 -60 {lab=VBNC}
+N 130 -60 150 -60 {lab=VSSA}
+N 150 -60 150 -15 {lab=VSSA}
+N 130 -30 130 90 {lab=XN}
+N 90 70 90 120 {lab=VBN}
+N 130 150 130 240 {lab=VSSA}
+N 130 120 150 120 {lab=VSSA}
+N 150 120 150 150 {lab=VSSA}
+N 130 150 150 150 {lab=VSSA}
+N 260 -200 260 -90 {lab=VBP}
+N 220 -130 220 -60 {lab=VBNC}
+N 260 -60 280 -60 {lab=VSSA}
+N 280 -60 280 -15 {lab=VSSA}
+N 260 -30 260 90 {lab=XN}
+N 220 70 220 120 {lab=VBN}
+N 260 150 260 240 {lab=VSSA}
+N 260 120 280 120 {lab=VSSA}
+N 280 120 280 150 {lab=VSSA}
+N 260 150 280 150 {lab=VSSA}
+N 390 -200 390 -90 {lab=VBP}
+N 350 -130 350 -60 {lab=VBNC}
+N 390 -60 410 -60 {lab=VSSA}
+N 410 -60 410 -15 {lab=VSSA}
+N 390 -30 390 90 {lab=XN}
+N 350 70 350 120 {lab=VBN}
+N 390 150 390 240 {lab=VSSA}
+N 390 120 410 120 {lab=VSSA}
+N 410 120 410 150 {lab=VSSA}
+N 390 150 410 150 {lab=VSSA}
+N 520 -200 520 -90 {lab=VBP}
+N 480 -130 480 -60 {lab=VBNC}
+N 520 -60 540 -60 {lab=VSSA}
+N 540 -60 540 -15 {lab=VSSA}
+N 520 -30 520 90 {lab=XN}
+N 480 70 480 120 {lab=VBN}
+N 520 150 520 240 {lab=VSSA}
+N 520 120 540 120 {lab=VSSA}
+N 540 120 540 150 {lab=VSSA}
+N 520 150 540 150 {lab=VSSA}
+N -560 -130 480 -130 {lab=VBNC}
+N -560 70 2490 70 {lab=VBN}
+N 130 30 260 30 {lab=XN}
+N 260 30 390 30 {lab=XN}
+N 390 30 520 30 {lab=XN}
+N 2530 -560 2530 -470 {lab=VDDA}
+N 2530 -440 2550 -440 {lab=VDDA}
+N 2550 -470 2550 -440 {lab=VDDA}
+N 2530 -470 2550 -470 {lab=VDDA}
+N 2530 -410 2530 -310 {lab=XB}
+N 2490 -440 2490 -280 {lab=VBC}
+N 2490 -280 2490 -230 {lab=VBC}
+N 2490 -230 2530 -230 {lab=VBC}
+N 2530 -280 2550 -280 {lab=VDDA}
+N 2550 -280 2550 -235 {lab=VDDA}
+N 2530 -250 2530 90 {lab=VBC}
+N 2490 70 2490 120 {lab=VBN}
+N 2530 150 2530 240 {lab=VSSA}
+N 2530 120 2550 120 {lab=VSSA}
+N 2550 120 2550 150 {lab=VSSA}
+N 2530 150 2550 150 {lab=VSSA}
+N 2230 -560 2230 -410 {lab=VDDA}
+N 2230 -350 2230 -330 {lab=VBC}
+N 2530 -100 2850 -100 {lab=VBC}
+C {devices/iopin.sym} -560 -560 0 1 {name=p_VDDA lab=VDDA}
+C {devices/iopin.sym} -560 240 0 1 {name=p_VSSA lab=VSSA}
+C {devices/ipin.sym} -560 70 0 0 {name=p_VBN lab=VBN}
+C {devices/ipin.sym} -560 -130 0 0 {name=p_VBNC lab=VBNC}
+C {devices/opin.sym} 2850 -20 0 0 {name=p_VBP lab=VBP}
+C {devices/opin.sym} 2850 -100 0 0 {name=p_VBC lab=VBC}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -440 0 0 {name=MS1A
 W=4
 L=4
 nf=1
@@ -27,12 +256,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l_MS1A_S lab=VDDA}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l_MS1A_G lab=VBP}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l_MS1A_D lab=XS1}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l_MS1A_B lab=VDDA}
-T {one finger of a unit source, a device of its own as the array extracts} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MS1B
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 110 -440 0 0 {name=MS1B
 W=4
 L=4
 nf=1
@@ -46,12 +270,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 -30 0 1 {name=l_MS1B_S lab=VDDA}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l_MS1B_G lab=VBP}
-C {devices/lab_pin.sym} 280 30 0 1 {name=l_MS1B_D lab=XS1}
-C {devices/lab_pin.sym} 280 0 0 1 {name=l_MS1B_B lab=VDDA}
-T {as MS1A} 220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MS1C
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -440 0 0 {name=MS1C
 W=4
 L=4
 nf=1
@@ -65,12 +284,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 -30 0 1 {name=l_MS1C_S lab=VDDA}
-C {devices/lab_pin.sym} 500 0 0 0 {name=l_MS1C_G lab=VBP}
-C {devices/lab_pin.sym} 540 30 0 1 {name=l_MS1C_D lab=XS1}
-C {devices/lab_pin.sym} 540 0 0 1 {name=l_MS1C_B lab=VDDA}
-T {as MS1A} 480 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 0 0 0 {name=MS1D
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 370 -440 0 0 {name=MS1D
 W=4
 L=4
 nf=1
@@ -84,240 +298,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l_MS1D_S lab=VDDA}
-C {devices/lab_pin.sym} 760 0 0 0 {name=l_MS1D_G lab=VBP}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l_MS1D_D lab=XS1}
-C {devices/lab_pin.sym} 800 0 0 1 {name=l_MS1D_B lab=VDDA}
-T {as MS1A} 740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MS2A
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1060 -30 0 1 {name=l_MS2A_S lab=VDDA}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l_MS2A_G lab=VBP}
-C {devices/lab_pin.sym} 1060 30 0 1 {name=l_MS2A_D lab=XS2}
-C {devices/lab_pin.sym} 1060 0 0 1 {name=l_MS2A_B lab=VDDA}
-T {as MS1A} 1000 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MS2B
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1320 -30 0 1 {name=l_MS2B_S lab=VDDA}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l_MS2B_G lab=VBP}
-C {devices/lab_pin.sym} 1320 30 0 1 {name=l_MS2B_D lab=XS2}
-C {devices/lab_pin.sym} 1320 0 0 1 {name=l_MS2B_B lab=VDDA}
-T {as MS1A} 1260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=MS2C
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 -30 0 1 {name=l_MS2C_S lab=VDDA}
-C {devices/lab_pin.sym} 1540 0 0 0 {name=l_MS2C_G lab=VBP}
-C {devices/lab_pin.sym} 1580 30 0 1 {name=l_MS2C_D lab=XS2}
-C {devices/lab_pin.sym} 1580 0 0 1 {name=l_MS2C_B lab=VDDA}
-T {as MS1A} 1520 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 0 0 0 {name=MS2D
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1840 -30 0 1 {name=l_MS2D_S lab=VDDA}
-C {devices/lab_pin.sym} 1800 0 0 0 {name=l_MS2D_G lab=VBP}
-C {devices/lab_pin.sym} 1840 30 0 1 {name=l_MS2D_D lab=XS2}
-C {devices/lab_pin.sym} 1840 0 0 1 {name=l_MS2D_B lab=VDDA}
-T {as MS1A} 1780 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 0 0 0 {name=MS3A
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2100 -30 0 1 {name=l_MS3A_S lab=VDDA}
-C {devices/lab_pin.sym} 2060 0 0 0 {name=l_MS3A_G lab=VBP}
-C {devices/lab_pin.sym} 2100 30 0 1 {name=l_MS3A_D lab=XS3}
-C {devices/lab_pin.sym} 2100 0 0 1 {name=l_MS3A_B lab=VDDA}
-T {as MS1A} 2040 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 0 0 0 {name=MS3B
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2360 -30 0 1 {name=l_MS3B_S lab=VDDA}
-C {devices/lab_pin.sym} 2320 0 0 0 {name=l_MS3B_G lab=VBP}
-C {devices/lab_pin.sym} 2360 30 0 1 {name=l_MS3B_D lab=XS3}
-C {devices/lab_pin.sym} 2360 0 0 1 {name=l_MS3B_B lab=VDDA}
-T {as MS1A} 2300 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 0 0 0 {name=MS3C
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2620 -30 0 1 {name=l_MS3C_S lab=VDDA}
-C {devices/lab_pin.sym} 2580 0 0 0 {name=l_MS3C_G lab=VBP}
-C {devices/lab_pin.sym} 2620 30 0 1 {name=l_MS3C_D lab=XS3}
-C {devices/lab_pin.sym} 2620 0 0 1 {name=l_MS3C_B lab=VDDA}
-T {as MS1A} 2560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2860 0 0 0 {name=MS3D
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2880 -30 0 1 {name=l_MS3D_S lab=VDDA}
-C {devices/lab_pin.sym} 2840 0 0 0 {name=l_MS3D_G lab=VBP}
-C {devices/lab_pin.sym} 2880 30 0 1 {name=l_MS3D_D lab=XS3}
-C {devices/lab_pin.sym} 2880 0 0 1 {name=l_MS3D_B lab=VDDA}
-T {as MS1A} 2820 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 0 0 0 {name=MS4A
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3140 -30 0 1 {name=l_MS4A_S lab=VDDA}
-C {devices/lab_pin.sym} 3100 0 0 0 {name=l_MS4A_G lab=VBP}
-C {devices/lab_pin.sym} 3140 30 0 1 {name=l_MS4A_D lab=XS4}
-C {devices/lab_pin.sym} 3140 0 0 1 {name=l_MS4A_B lab=VDDA}
-T {as MS1A} 3080 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 0 0 0 {name=MS4B
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3400 -30 0 1 {name=l_MS4B_S lab=VDDA}
-C {devices/lab_pin.sym} 3360 0 0 0 {name=l_MS4B_G lab=VBP}
-C {devices/lab_pin.sym} 3400 30 0 1 {name=l_MS4B_D lab=XS4}
-C {devices/lab_pin.sym} 3400 0 0 1 {name=l_MS4B_B lab=VDDA}
-T {as MS1A} 3340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3640 0 0 0 {name=MS4C
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3660 -30 0 1 {name=l_MS4C_S lab=VDDA}
-C {devices/lab_pin.sym} 3620 0 0 0 {name=l_MS4C_G lab=VBP}
-C {devices/lab_pin.sym} 3660 30 0 1 {name=l_MS4C_D lab=XS4}
-C {devices/lab_pin.sym} 3660 0 0 1 {name=l_MS4C_B lab=VDDA}
-T {as MS1A} 3600 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 0 0 0 {name=MS4D
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3920 -30 0 1 {name=l_MS4D_S lab=VDDA}
-C {devices/lab_pin.sym} 3880 0 0 0 {name=l_MS4D_G lab=VBP}
-C {devices/lab_pin.sym} 3920 30 0 1 {name=l_MS4D_D lab=XS4}
-C {devices/lab_pin.sym} 3920 0 0 1 {name=l_MS4D_B lab=VDDA}
-T {as MS1A} 3860 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 0 0 0 {name=MC1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -280 0 0 {name=MC1
 W=4
 L=0.5
 nf=1
@@ -331,12 +312,63 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4180 -30 0 1 {name=l_MC1_S lab=XS1}
-C {devices/lab_pin.sym} 4140 0 0 0 {name=l_MC1_G lab=VBC}
-C {devices/lab_pin.sym} 4180 30 0 1 {name=l_MC1_D lab=VBP}
-C {devices/lab_pin.sym} 4180 0 0 1 {name=l_MC1_B lab=VDDA}
-T {unit cascode} 4120 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4420 0 0 0 {name=MC2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -440 0 0 {name=MS2A
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 670 -440 0 0 {name=MS2B
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -440 0 0 {name=MS2C
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 930 -440 0 0 {name=MS2D
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -280 0 0 {name=MC2
 W=4
 L=0.5
 nf=1
@@ -350,12 +382,63 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4440 -30 0 1 {name=l_MC2_S lab=XS2}
-C {devices/lab_pin.sym} 4400 0 0 0 {name=l_MC2_G lab=VBC}
-C {devices/lab_pin.sym} 4440 30 0 1 {name=l_MC2_D lab=VBP}
-C {devices/lab_pin.sym} 4440 0 0 1 {name=l_MC2_B lab=VDDA}
-T {as MC1} 4380 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4680 0 0 0 {name=MC3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -440 0 0 {name=MS3A
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1230 -440 0 0 {name=MS3B
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -440 0 0 {name=MS3C
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1490 -440 0 0 {name=MS3D
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -280 0 0 {name=MC3
 W=4
 L=0.5
 nf=1
@@ -369,12 +452,63 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4700 -30 0 1 {name=l_MC3_S lab=XS3}
-C {devices/lab_pin.sym} 4660 0 0 0 {name=l_MC3_G lab=VBC}
-C {devices/lab_pin.sym} 4700 30 0 1 {name=l_MC3_D lab=VBP}
-C {devices/lab_pin.sym} 4700 0 0 1 {name=l_MC3_B lab=VDDA}
-T {as MC1} 4640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4940 0 0 0 {name=MC4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 -440 0 0 {name=MS4A
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1790 -440 0 0 {name=MS4B
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 -440 0 0 {name=MS4C
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -440 0 0 {name=MS4D
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 -280 0 0 {name=MC4
 W=4
 L=0.5
 nf=1
@@ -388,13 +522,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4960 -30 0 1 {name=l_MC4_S lab=XS4}
-C {devices/lab_pin.sym} 4920 0 0 0 {name=l_MC4_G lab=VBC}
-C {devices/lab_pin.sym} 4960 30 0 1 {name=l_MC4_D lab=VBP}
-C {devices/lab_pin.sym} 4960 0 0 1 {name=l_MC4_B lab=VDDA}
-T {as MC1} 4900 50 0 0 0.2 0.2 {}
-T {NMOS MIRROR} 0 140 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 230 0 0 {name=MNC1
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -380 2 0 {name=CBP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 110 -60 0 0 {name=MNC1
 W=8
 L=1
 nf=1
@@ -408,12 +537,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 200 0 1 {name=l_MNC1_D lab=VBP}
-C {devices/lab_pin.sym} -20 230 0 0 {name=l_MNC1_G lab=VBNC}
-C {devices/lab_pin.sym} 20 260 0 1 {name=l_MNC1_S lab=XN}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l_MNC1_B lab=VSSA}
-T {cascode, as in the shared diode} -40 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 230 0 0 {name=MNC2
+C {sky130_fd_pr/nfet_01v8.sym} 110 120 0 0 {name=MND1
+W=16
+L=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -60 0 0 {name=MNC2
 W=8
 L=1
 nf=1
@@ -427,12 +565,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 200 0 1 {name=l_MNC2_D lab=VBP}
-C {devices/lab_pin.sym} 240 230 0 0 {name=l_MNC2_G lab=VBNC}
-C {devices/lab_pin.sym} 280 260 0 1 {name=l_MNC2_S lab=XN}
-C {devices/lab_pin.sym} 280 230 0 1 {name=l_MNC2_B lab=VSSA}
-T {as MNC1} 220 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 230 0 0 {name=MNC3
+C {sky130_fd_pr/nfet_01v8.sym} 240 120 0 0 {name=MND2
+W=16
+L=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 370 -60 0 0 {name=MNC3
 W=8
 L=1
 nf=1
@@ -446,12 +593,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 200 0 1 {name=l_MNC3_D lab=VBP}
-C {devices/lab_pin.sym} 500 230 0 0 {name=l_MNC3_G lab=VBNC}
-C {devices/lab_pin.sym} 540 260 0 1 {name=l_MNC3_S lab=XN}
-C {devices/lab_pin.sym} 540 230 0 1 {name=l_MNC3_B lab=VSSA}
-T {as MNC1} 480 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 230 0 0 {name=MNC4
+C {sky130_fd_pr/nfet_01v8.sym} 370 120 0 0 {name=MND3
+W=16
+L=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MNC4
 W=8
 L=1
 nf=1
@@ -465,12 +621,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 200 0 1 {name=l_MNC4_D lab=VBP}
-C {devices/lab_pin.sym} 760 230 0 0 {name=l_MNC4_G lab=VBNC}
-C {devices/lab_pin.sym} 800 260 0 1 {name=l_MNC4_S lab=XN}
-C {devices/lab_pin.sym} 800 230 0 1 {name=l_MNC4_B lab=VSSA}
-T {as MNC1} 740 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 230 0 0 {name=MND1
+C {sky130_fd_pr/nfet_01v8.sym} 500 120 0 0 {name=MND4
 W=16
 L=4
 nf=2
@@ -484,70 +635,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 200 0 1 {name=l_MND1_D lab=XN}
-C {devices/lab_pin.sym} 1020 230 0 0 {name=l_MND1_G lab=VBN}
-C {devices/lab_pin.sym} 1060 260 0 1 {name=l_MND1_S lab=VSSA}
-C {devices/lab_pin.sym} 1060 230 0 1 {name=l_MND1_B lab=VSSA}
-T {row device, 10 uA; 64 um2 each against row-to-row mismatch} 1000 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 230 0 0 {name=MND2
-W=16
-L=4
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1320 200 0 1 {name=l_MND2_D lab=XN}
-C {devices/lab_pin.sym} 1280 230 0 0 {name=l_MND2_G lab=VBN}
-C {devices/lab_pin.sym} 1320 260 0 1 {name=l_MND2_S lab=VSSA}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l_MND2_B lab=VSSA}
-T {as MND1} 1260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 230 0 0 {name=MND3
-W=16
-L=4
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 200 0 1 {name=l_MND3_D lab=XN}
-C {devices/lab_pin.sym} 1540 230 0 0 {name=l_MND3_G lab=VBN}
-C {devices/lab_pin.sym} 1580 260 0 1 {name=l_MND3_S lab=VSSA}
-C {devices/lab_pin.sym} 1580 230 0 1 {name=l_MND3_B lab=VSSA}
-T {as MND1} 1520 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 230 0 0 {name=MND4
-W=16
-L=4
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1840 200 0 1 {name=l_MND4_D lab=XN}
-C {devices/lab_pin.sym} 1800 230 0 0 {name=l_MND4_G lab=VBN}
-C {devices/lab_pin.sym} 1840 260 0 1 {name=l_MND4_S lab=VSSA}
-C {devices/lab_pin.sym} 1840 230 0 1 {name=l_MND4_B lab=VSSA}
-T {as MND1} 1780 280 0 0 0.2 0.2 {}
-T {CASCODE BIAS} 0 370 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 460 0 0 {name=MPT
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2510 -440 0 0 {name=MPT
 W=3
 L=4
 nf=1
@@ -561,12 +649,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 430 0 1 {name=l_MPT_S lab=VDDA}
-C {devices/lab_pin.sym} -20 460 0 0 {name=l_MPT_G lab=VBC}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l_MPT_D lab=XB}
-C {devices/lab_pin.sym} 20 460 0 1 {name=l_MPT_B lab=VDDA}
-T {triode, sets VSD of the unit sources} -40 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 460 0 0 {name=MPC
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2510 -280 0 0 {name=MPC
 W=4
 L=0.5
 nf=1
@@ -580,12 +663,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 430 0 1 {name=l_MPC_S lab=XB}
-C {devices/lab_pin.sym} 240 460 0 0 {name=l_MPC_G lab=VBC}
-C {devices/lab_pin.sym} 280 490 0 1 {name=l_MPC_D lab=VBC}
-C {devices/lab_pin.sym} 280 460 0 1 {name=l_MPC_B lab=VDDA}
-T {unit cascode replica} 220 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 460 0 0 {name=MNB
+C {sky130_fd_pr/nfet_01v8.sym} 2510 120 0 0 {name=MNB
 W=16
 L=4
 nf=2
@@ -599,16 +677,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 430 0 1 {name=l_MNB_D lab=VBC}
-C {devices/lab_pin.sym} 500 460 0 0 {name=l_MNB_G lab=VBN}
-C {devices/lab_pin.sym} 540 490 0 1 {name=l_MNB_S lab=VSSA}
-C {devices/lab_pin.sym} 540 460 0 1 {name=l_MNB_B lab=VSSA}
-T {row device, no cascode: VBC is near 0.33 V at ss_cold} 480 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 460 0 0 {name=CBP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 780 430 0 1 {name=l_CBP_c0 lab=VBP}
-C {devices/lab_pin.sym} 780 490 0 1 {name=l_CBP_c1 lab=VDDA}
-T {VBP rides on VDDA} 740 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 460 0 0 {name=CBC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 430 0 1 {name=l_CBC_c0 lab=VBC}
-C {devices/lab_pin.sym} 1040 490 0 1 {name=l_CBC_c1 lab=VDDA}
-T {VBC rides on VDDA} 1000 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2230 -380 2 0 {name=CBC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_wire.sym} 200 -360 0 0 {name=l1 sig_type=std_logic lab=XS1}
+C {devices/lab_pin.sym} 20 -235 0 1 {name=l2 sig_type=std_logic lab=VDDA}
+C {devices/lab_wire.sym} 760 -360 0 0 {name=l3 sig_type=std_logic lab=XS2}
+C {devices/lab_pin.sym} 580 -235 0 1 {name=l4 sig_type=std_logic lab=VDDA}
+C {devices/lab_wire.sym} 1320 -360 0 0 {name=l5 sig_type=std_logic lab=XS3}
+C {devices/lab_pin.sym} 1140 -235 0 1 {name=l6 sig_type=std_logic lab=VDDA}
+C {devices/lab_wire.sym} 1880 -360 0 0 {name=l7 sig_type=std_logic lab=XS4}
+C {devices/lab_pin.sym} 1700 -235 0 1 {name=l8 sig_type=std_logic lab=VDDA}
+C {devices/lab_wire.sym} 2330 -330 0 0 {name=l9 sig_type=std_logic lab=VBC}
+C {devices/lab_wire.sym} -80 -420 0 0 {name=l10 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 150 -15 0 1 {name=l11 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 280 -15 0 1 {name=l12 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 410 -15 0 1 {name=l13 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 540 -15 0 1 {name=l14 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 200 30 0 0 {name=l15 sig_type=std_logic lab=XN}
+C {devices/lab_wire.sym} 2530 -360 0 0 {name=l16 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 2550 -235 0 1 {name=l17 sig_type=std_logic lab=VDDA}

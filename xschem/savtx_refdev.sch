@@ -1,19 +1,216 @@
-v {xschem version=3.4.5 file_version=1.2
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/gen_bias_cells.py} -300 -200 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
-C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSSA}
-C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VBPREF}
-C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=RSET}
-C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VBN}
-C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=VBNC}
-T {REFERENCE} 0 -90 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MREF1
+T {REFERENCE} -40 -680 0 0 0.45 0.45 {}
+T {MREF1 to MREF4: 10 uA;
+L = 10 against the
+mismatch with the copy} 540 -460 0 0 0.2 0.2 {}
+T {MREFC1 to MREFC4:
+unit cascode} 540 -290 0 0 0.2 0.2 {}
+T {COPY} 760 -680 0 0 0.45 0.45 {}
+T {MCOPY1 to MCOPY4: as MREF1,
+copy into the shared diode} 1340 -460 0 0 0.2 0.2 {}
+T {MCOPYC1 to MCOPYC4:
+as MREFC1} 1340 -290 0 0 0.2 0.2 {}
+T {SHARED DIODE} 340 -150 0 0 0.45 0.45 {}
+T {MNC1 to MNC4:
+cascode, as in a row} 1340 -70 0 0 0.2 0.2 {}
+T {MND1 to MND4: row device,
+10 uA, 4 of them as in a row} 1340 110 0 0 0.2 0.2 {}
+T {CASCODE BIAS} 1600 -680 0 0 0.45 0.45 {}
+T {half the triode
+device of a row} 1780 -470 0 0 0.2 0.2 {}
+T {half a cascode,
+same density} 1780 -310 0 0 0.2 0.2 {}
+T {as MNY, 5 uA for
+the VBCREF branch} 1580 160 0 1 0.2 0.2 {}
+T {an eighth of the
+reference, 5 uA} 2140 -470 0 0 0.2 0.2 {}
+T {sets VDS of the
+NMOS mirror bottoms} 2150 -70 0 0 0.2 0.2 {}
+T {half a row device,
+same density} 2140 90 0 0 0.2 0.2 {}
+N -260 -560 2100 -560 {lab=VDDA}
+N -260 240 2100 240 {lab=VSSA}
+N -260 -500 2000 -500 {lab=VBPREF}
+N -40 -330 1640 -330 {lab=VBCREF}
+N 0 -560 0 -470 {lab=VDDA}
+N 0 -440 20 -440 {lab=VDDA}
+N 20 -470 20 -440 {lab=VDDA}
+N 0 -470 20 -470 {lab=VDDA}
+N -40 -500 -40 -440 {lab=VBPREF}
+N 0 -410 0 -310 {lab=XREF}
+N -40 -330 -40 -280 {lab=VBCREF}
+N 0 -280 20 -280 {lab=VDDA}
+N 20 -280 20 -235 {lab=VDDA}
+N 0 -250 0 -200 {lab=RSET}
+N 140 -560 140 -470 {lab=VDDA}
+N 140 -440 160 -440 {lab=VDDA}
+N 160 -470 160 -440 {lab=VDDA}
+N 140 -470 160 -470 {lab=VDDA}
+N 100 -500 100 -440 {lab=VBPREF}
+N 140 -410 140 -310 {lab=XREF}
+N 100 -330 100 -280 {lab=VBCREF}
+N 140 -280 160 -280 {lab=VDDA}
+N 160 -280 160 -235 {lab=VDDA}
+N 140 -250 140 -200 {lab=RSET}
+N 280 -560 280 -470 {lab=VDDA}
+N 280 -440 300 -440 {lab=VDDA}
+N 300 -470 300 -440 {lab=VDDA}
+N 280 -470 300 -470 {lab=VDDA}
+N 240 -500 240 -440 {lab=VBPREF}
+N 280 -410 280 -310 {lab=XREF}
+N 240 -330 240 -280 {lab=VBCREF}
+N 280 -280 300 -280 {lab=VDDA}
+N 300 -280 300 -235 {lab=VDDA}
+N 280 -250 280 -200 {lab=RSET}
+N 420 -560 420 -470 {lab=VDDA}
+N 420 -440 440 -440 {lab=VDDA}
+N 440 -470 440 -440 {lab=VDDA}
+N 420 -470 440 -470 {lab=VDDA}
+N 380 -500 380 -440 {lab=VBPREF}
+N 420 -410 420 -310 {lab=XREF}
+N 380 -330 380 -280 {lab=VBCREF}
+N 420 -280 440 -280 {lab=VDDA}
+N 440 -280 440 -235 {lab=VDDA}
+N 420 -250 420 -200 {lab=RSET}
+N 0 -360 140 -360 {lab=XREF}
+N 140 -360 280 -360 {lab=XREF}
+N 280 -360 420 -360 {lab=XREF}
+N -260 -200 420 -200 {lab=RSET}
+N 800 -560 800 -470 {lab=VDDA}
+N 800 -440 820 -440 {lab=VDDA}
+N 820 -470 820 -440 {lab=VDDA}
+N 800 -470 820 -470 {lab=VDDA}
+N 760 -500 760 -440 {lab=VBPREF}
+N 800 -410 800 -310 {lab=XCOPY}
+N 760 -330 760 -280 {lab=VBCREF}
+N 800 -280 820 -280 {lab=VDDA}
+N 820 -280 820 -235 {lab=VDDA}
+N 800 -250 800 -200 {lab=VBN}
+N 940 -560 940 -470 {lab=VDDA}
+N 940 -440 960 -440 {lab=VDDA}
+N 960 -470 960 -440 {lab=VDDA}
+N 940 -470 960 -470 {lab=VDDA}
+N 900 -500 900 -440 {lab=VBPREF}
+N 940 -410 940 -310 {lab=XCOPY}
+N 900 -330 900 -280 {lab=VBCREF}
+N 940 -280 960 -280 {lab=VDDA}
+N 960 -280 960 -235 {lab=VDDA}
+N 940 -250 940 -200 {lab=VBN}
+N 1080 -560 1080 -470 {lab=VDDA}
+N 1080 -440 1100 -440 {lab=VDDA}
+N 1100 -470 1100 -440 {lab=VDDA}
+N 1080 -470 1100 -470 {lab=VDDA}
+N 1040 -500 1040 -440 {lab=VBPREF}
+N 1080 -410 1080 -310 {lab=XCOPY}
+N 1040 -330 1040 -280 {lab=VBCREF}
+N 1080 -280 1100 -280 {lab=VDDA}
+N 1100 -280 1100 -235 {lab=VDDA}
+N 1080 -250 1080 -200 {lab=VBN}
+N 1220 -560 1220 -470 {lab=VDDA}
+N 1220 -440 1240 -440 {lab=VDDA}
+N 1240 -470 1240 -440 {lab=VDDA}
+N 1220 -470 1240 -470 {lab=VDDA}
+N 1180 -500 1180 -440 {lab=VBPREF}
+N 1220 -410 1220 -310 {lab=XCOPY}
+N 1180 -330 1180 -280 {lab=VBCREF}
+N 1220 -280 1240 -280 {lab=VDDA}
+N 1240 -280 1240 -235 {lab=VDDA}
+N 1220 -250 1220 -200 {lab=VBN}
+N 800 -360 940 -360 {lab=XCOPY}
+N 940 -360 1080 -360 {lab=XCOPY}
+N 1080 -360 1220 -360 {lab=XCOPY}
+N 800 -200 940 -200 {lab=VBN}
+N 940 -200 1080 -200 {lab=VBN}
+N 1080 -200 1220 -200 {lab=VBN}
+N 800 -200 800 -90 {lab=VBN}
+N 760 -130 760 -60 {lab=VBNC}
+N 800 -60 820 -60 {lab=VSSA}
+N 820 -60 820 -15 {lab=VSSA}
+N 800 -30 800 90 {lab=XN}
+N 760 70 760 120 {lab=VBN}
+N 800 150 800 240 {lab=VSSA}
+N 800 120 820 120 {lab=VSSA}
+N 820 120 820 150 {lab=VSSA}
+N 800 150 820 150 {lab=VSSA}
+N 940 -200 940 -90 {lab=VBN}
+N 900 -130 900 -60 {lab=VBNC}
+N 940 -60 960 -60 {lab=VSSA}
+N 960 -60 960 -15 {lab=VSSA}
+N 940 -30 940 90 {lab=XN}
+N 900 70 900 120 {lab=VBN}
+N 940 150 940 240 {lab=VSSA}
+N 940 120 960 120 {lab=VSSA}
+N 960 120 960 150 {lab=VSSA}
+N 940 150 960 150 {lab=VSSA}
+N 1080 -200 1080 -90 {lab=VBN}
+N 1040 -130 1040 -60 {lab=VBNC}
+N 1080 -60 1100 -60 {lab=VSSA}
+N 1100 -60 1100 -15 {lab=VSSA}
+N 1080 -30 1080 90 {lab=XN}
+N 1040 70 1040 120 {lab=VBN}
+N 1080 150 1080 240 {lab=VSSA}
+N 1080 120 1100 120 {lab=VSSA}
+N 1100 120 1100 150 {lab=VSSA}
+N 1080 150 1100 150 {lab=VSSA}
+N 1220 -200 1220 -90 {lab=VBN}
+N 1180 -130 1180 -60 {lab=VBNC}
+N 1220 -60 1240 -60 {lab=VSSA}
+N 1240 -60 1240 -15 {lab=VSSA}
+N 1220 -30 1220 90 {lab=XN}
+N 1180 70 1180 120 {lab=VBN}
+N 1220 150 1220 240 {lab=VSSA}
+N 1220 120 1240 120 {lab=VSSA}
+N 1240 120 1240 150 {lab=VSSA}
+N 1220 150 1240 150 {lab=VSSA}
+N 760 -130 1280 -130 {lab=VBNC}
+N 800 30 940 30 {lab=XN}
+N 940 30 1080 30 {lab=XN}
+N 1080 30 1220 30 {lab=XN}
+N 720 -200 800 -200 {lab=VBN}
+N 720 -200 720 70 {lab=VBN}
+N 720 70 1180 70 {lab=VBN}
+N 1680 -560 1680 -470 {lab=VDDA}
+N 1680 -440 1700 -440 {lab=VDDA}
+N 1700 -470 1700 -440 {lab=VDDA}
+N 1680 -470 1700 -470 {lab=VDDA}
+N 1680 -410 1680 -310 {lab=XB}
+N 1680 -280 1700 -280 {lab=VDDA}
+N 1700 -280 1700 -235 {lab=VDDA}
+N 1640 -440 1640 -280 {lab=VBCREF}
+N 1640 -280 1640 -230 {lab=VBCREF}
+N 1640 -230 1680 -230 {lab=VBCREF}
+N 1680 -250 1680 90 {lab=VBCREF}
+N 1680 150 1680 240 {lab=VSSA}
+N 1660 120 1680 120 {lab=VSSA}
+N 1660 120 1660 150 {lab=VSSA}
+N 1660 150 1680 150 {lab=VSSA}
+N 2040 -560 2040 -470 {lab=VDDA}
+N 2000 -500 2000 -440 {lab=VBPREF}
+N 2040 -440 2060 -440 {lab=VDDA}
+N 2060 -470 2060 -440 {lab=VDDA}
+N 2040 -470 2060 -470 {lab=VDDA}
+N 2040 -410 2040 -70 {lab=VBNC}
+N 2040 -200 2340 -200 {lab=VBNC}
+N 2040 -10 2040 90 {lab=XY}
+N 2000 70 2000 120 {lab=XY}
+N 2000 70 2040 70 {lab=XY}
+N 1720 120 2000 120 {lab=XY}
+N 2040 150 2040 240 {lab=VSSA}
+N 2040 120 2060 120 {lab=VSSA}
+N 2060 120 2060 150 {lab=VSSA}
+N 2040 150 2060 150 {lab=VSSA}
+C {devices/iopin.sym} -260 -560 0 1 {name=p_VDDA lab=VDDA}
+C {devices/iopin.sym} -260 240 0 1 {name=p_VSSA lab=VSSA}
+C {devices/ipin.sym} -260 -500 0 0 {name=p_VBPREF lab=VBPREF}
+C {devices/iopin.sym} -260 -200 0 1 {name=p_RSET lab=RSET}
+C {devices/opin.sym} 2340 -120 0 0 {name=p_VBN lab=VBN}
+C {devices/opin.sym} 2340 -200 0 0 {name=p_VBNC lab=VBNC}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -440 0 0 {name=MREF1
 W=10
 L=10
 nf=1
@@ -27,12 +224,21 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l_MREF1_S lab=VDDA}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l_MREF1_G lab=VBPREF}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l_MREF1_D lab=XREF}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l_MREF1_B lab=VDDA}
-T {10 uA; L = 10 against the mismatch with the copy} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MREF2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -280 0 0 {name=MREFC1
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -440 0 0 {name=MREF2
 W=10
 L=10
 nf=1
@@ -46,12 +252,21 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 -30 0 1 {name=l_MREF2_S lab=VDDA}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l_MREF2_G lab=VBPREF}
-C {devices/lab_pin.sym} 280 30 0 1 {name=l_MREF2_D lab=XREF}
-C {devices/lab_pin.sym} 280 0 0 1 {name=l_MREF2_B lab=VDDA}
-T {as MREF1} 220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MREF3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -280 0 0 {name=MREFC2
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -440 0 0 {name=MREF3
 W=10
 L=10
 nf=1
@@ -65,12 +280,21 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 -30 0 1 {name=l_MREF3_S lab=VDDA}
-C {devices/lab_pin.sym} 500 0 0 0 {name=l_MREF3_G lab=VBPREF}
-C {devices/lab_pin.sym} 540 30 0 1 {name=l_MREF3_D lab=XREF}
-C {devices/lab_pin.sym} 540 0 0 1 {name=l_MREF3_B lab=VDDA}
-T {as MREF1} 480 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 0 0 0 {name=MREF4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -280 0 0 {name=MREFC3
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -440 0 0 {name=MREF4
 W=10
 L=10
 nf=1
@@ -84,12 +308,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l_MREF4_S lab=VDDA}
-C {devices/lab_pin.sym} 760 0 0 0 {name=l_MREF4_G lab=VBPREF}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l_MREF4_D lab=XREF}
-C {devices/lab_pin.sym} 800 0 0 1 {name=l_MREF4_B lab=VDDA}
-T {as MREF1} 740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MREFC1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -280 0 0 {name=MREFC4
 W=4
 L=0.5
 nf=1
@@ -103,70 +322,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 -30 0 1 {name=l_MREFC1_S lab=XREF}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l_MREFC1_G lab=VBCREF}
-C {devices/lab_pin.sym} 1060 30 0 1 {name=l_MREFC1_D lab=RSET}
-C {devices/lab_pin.sym} 1060 0 0 1 {name=l_MREFC1_B lab=VDDA}
-T {unit cascode} 1000 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MREFC2
-W=4
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1320 -30 0 1 {name=l_MREFC2_S lab=XREF}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l_MREFC2_G lab=VBCREF}
-C {devices/lab_pin.sym} 1320 30 0 1 {name=l_MREFC2_D lab=RSET}
-C {devices/lab_pin.sym} 1320 0 0 1 {name=l_MREFC2_B lab=VDDA}
-T {as MREFC1} 1260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=MREFC3
-W=4
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 -30 0 1 {name=l_MREFC3_S lab=XREF}
-C {devices/lab_pin.sym} 1540 0 0 0 {name=l_MREFC3_G lab=VBCREF}
-C {devices/lab_pin.sym} 1580 30 0 1 {name=l_MREFC3_D lab=RSET}
-C {devices/lab_pin.sym} 1580 0 0 1 {name=l_MREFC3_B lab=VDDA}
-T {as MREFC1} 1520 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 0 0 0 {name=MREFC4
-W=4
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1840 -30 0 1 {name=l_MREFC4_S lab=XREF}
-C {devices/lab_pin.sym} 1800 0 0 0 {name=l_MREFC4_G lab=VBCREF}
-C {devices/lab_pin.sym} 1840 30 0 1 {name=l_MREFC4_D lab=RSET}
-C {devices/lab_pin.sym} 1840 0 0 1 {name=l_MREFC4_B lab=VDDA}
-T {as MREFC1} 1780 50 0 0 0.2 0.2 {}
-T {COPY} 0 140 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 230 0 0 {name=MCOPY1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -440 0 0 {name=MCOPY1
 W=10
 L=10
 nf=1
@@ -180,12 +336,21 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 200 0 1 {name=l_MCOPY1_S lab=VDDA}
-C {devices/lab_pin.sym} -20 230 0 0 {name=l_MCOPY1_G lab=VBPREF}
-C {devices/lab_pin.sym} 20 260 0 1 {name=l_MCOPY1_D lab=XCOPY}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l_MCOPY1_B lab=VDDA}
-T {as MREF1, copy into the shared diode} -40 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 230 0 0 {name=MCOPY2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -280 0 0 {name=MCOPYC1
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -440 0 0 {name=MCOPY2
 W=10
 L=10
 nf=1
@@ -199,12 +364,21 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 200 0 1 {name=l_MCOPY2_S lab=VDDA}
-C {devices/lab_pin.sym} 240 230 0 0 {name=l_MCOPY2_G lab=VBPREF}
-C {devices/lab_pin.sym} 280 260 0 1 {name=l_MCOPY2_D lab=XCOPY}
-C {devices/lab_pin.sym} 280 230 0 1 {name=l_MCOPY2_B lab=VDDA}
-T {as MCOPY1} 220 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 230 0 0 {name=MCOPY3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -280 0 0 {name=MCOPYC2
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -440 0 0 {name=MCOPY3
 W=10
 L=10
 nf=1
@@ -218,12 +392,21 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 200 0 1 {name=l_MCOPY3_S lab=VDDA}
-C {devices/lab_pin.sym} 500 230 0 0 {name=l_MCOPY3_G lab=VBPREF}
-C {devices/lab_pin.sym} 540 260 0 1 {name=l_MCOPY3_D lab=XCOPY}
-C {devices/lab_pin.sym} 540 230 0 1 {name=l_MCOPY3_B lab=VDDA}
-T {as MCOPY1} 480 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 230 0 0 {name=MCOPY4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -280 0 0 {name=MCOPYC3
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -440 0 0 {name=MCOPY4
 W=10
 L=10
 nf=1
@@ -237,12 +420,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 200 0 1 {name=l_MCOPY4_S lab=VDDA}
-C {devices/lab_pin.sym} 760 230 0 0 {name=l_MCOPY4_G lab=VBPREF}
-C {devices/lab_pin.sym} 800 260 0 1 {name=l_MCOPY4_D lab=XCOPY}
-C {devices/lab_pin.sym} 800 230 0 1 {name=l_MCOPY4_B lab=VDDA}
-T {as MCOPY1} 740 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 230 0 0 {name=MCOPYC1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -280 0 0 {name=MCOPYC4
 W=4
 L=0.5
 nf=1
@@ -256,70 +434,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 200 0 1 {name=l_MCOPYC1_S lab=XCOPY}
-C {devices/lab_pin.sym} 1020 230 0 0 {name=l_MCOPYC1_G lab=VBCREF}
-C {devices/lab_pin.sym} 1060 260 0 1 {name=l_MCOPYC1_D lab=VBN}
-C {devices/lab_pin.sym} 1060 230 0 1 {name=l_MCOPYC1_B lab=VDDA}
-T {as MREFC1} 1000 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 230 0 0 {name=MCOPYC2
-W=4
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1320 200 0 1 {name=l_MCOPYC2_S lab=XCOPY}
-C {devices/lab_pin.sym} 1280 230 0 0 {name=l_MCOPYC2_G lab=VBCREF}
-C {devices/lab_pin.sym} 1320 260 0 1 {name=l_MCOPYC2_D lab=VBN}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l_MCOPYC2_B lab=VDDA}
-T {as MCOPYC1} 1260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 230 0 0 {name=MCOPYC3
-W=4
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 200 0 1 {name=l_MCOPYC3_S lab=XCOPY}
-C {devices/lab_pin.sym} 1540 230 0 0 {name=l_MCOPYC3_G lab=VBCREF}
-C {devices/lab_pin.sym} 1580 260 0 1 {name=l_MCOPYC3_D lab=VBN}
-C {devices/lab_pin.sym} 1580 230 0 1 {name=l_MCOPYC3_B lab=VDDA}
-T {as MCOPYC1} 1520 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 230 0 0 {name=MCOPYC4
-W=4
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1840 200 0 1 {name=l_MCOPYC4_S lab=XCOPY}
-C {devices/lab_pin.sym} 1800 230 0 0 {name=l_MCOPYC4_G lab=VBCREF}
-C {devices/lab_pin.sym} 1840 260 0 1 {name=l_MCOPYC4_D lab=VBN}
-C {devices/lab_pin.sym} 1840 230 0 1 {name=l_MCOPYC4_B lab=VDDA}
-T {as MCOPYC1} 1780 280 0 0 0.2 0.2 {}
-T {SHARED DIODE} 0 370 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MNC1
+C {sky130_fd_pr/nfet_01v8.sym} 780 -60 0 0 {name=MNC1
 W=8
 L=1
 nf=1
@@ -333,12 +448,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 430 0 1 {name=l_MNC1_D lab=VBN}
-C {devices/lab_pin.sym} -20 460 0 0 {name=l_MNC1_G lab=VBNC}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l_MNC1_S lab=XN}
-C {devices/lab_pin.sym} 20 460 0 1 {name=l_MNC1_B lab=VSSA}
-T {cascode, as in a row} -40 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 460 0 0 {name=MNC2
+C {sky130_fd_pr/nfet_01v8.sym} 780 120 0 0 {name=MND1
+W=16
+L=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 920 -60 0 0 {name=MNC2
 W=8
 L=1
 nf=1
@@ -352,12 +476,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 430 0 1 {name=l_MNC2_D lab=VBN}
-C {devices/lab_pin.sym} 240 460 0 0 {name=l_MNC2_G lab=VBNC}
-C {devices/lab_pin.sym} 280 490 0 1 {name=l_MNC2_S lab=XN}
-C {devices/lab_pin.sym} 280 460 0 1 {name=l_MNC2_B lab=VSSA}
-T {as MNC1} 220 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 460 0 0 {name=MNC3
+C {sky130_fd_pr/nfet_01v8.sym} 920 120 0 0 {name=MND2
+W=16
+L=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 -60 0 0 {name=MNC3
 W=8
 L=1
 nf=1
@@ -371,12 +504,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 430 0 1 {name=l_MNC3_D lab=VBN}
-C {devices/lab_pin.sym} 500 460 0 0 {name=l_MNC3_G lab=VBNC}
-C {devices/lab_pin.sym} 540 490 0 1 {name=l_MNC3_S lab=XN}
-C {devices/lab_pin.sym} 540 460 0 1 {name=l_MNC3_B lab=VSSA}
-T {as MNC1} 480 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 460 0 0 {name=MNC4
+C {sky130_fd_pr/nfet_01v8.sym} 1060 120 0 0 {name=MND3
+W=16
+L=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -60 0 0 {name=MNC4
 W=8
 L=1
 nf=1
@@ -390,12 +532,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 430 0 1 {name=l_MNC4_D lab=VBN}
-C {devices/lab_pin.sym} 760 460 0 0 {name=l_MNC4_G lab=VBNC}
-C {devices/lab_pin.sym} 800 490 0 1 {name=l_MNC4_S lab=XN}
-C {devices/lab_pin.sym} 800 460 0 1 {name=l_MNC4_B lab=VSSA}
-T {as MNC1} 740 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 460 0 0 {name=MND1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 120 0 0 {name=MND4
 W=16
 L=4
 nf=2
@@ -409,137 +546,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 430 0 1 {name=l_MND1_D lab=XN}
-C {devices/lab_pin.sym} 1020 460 0 0 {name=l_MND1_G lab=VBN}
-C {devices/lab_pin.sym} 1060 490 0 1 {name=l_MND1_S lab=VSSA}
-C {devices/lab_pin.sym} 1060 460 0 1 {name=l_MND1_B lab=VSSA}
-T {row device, 10 uA, 4 of them as in a row} 1000 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 460 0 0 {name=MND2
-W=16
-L=4
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1320 430 0 1 {name=l_MND2_D lab=XN}
-C {devices/lab_pin.sym} 1280 460 0 0 {name=l_MND2_G lab=VBN}
-C {devices/lab_pin.sym} 1320 490 0 1 {name=l_MND2_S lab=VSSA}
-C {devices/lab_pin.sym} 1320 460 0 1 {name=l_MND2_B lab=VSSA}
-T {as MND1} 1260 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 460 0 0 {name=MND3
-W=16
-L=4
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 430 0 1 {name=l_MND3_D lab=XN}
-C {devices/lab_pin.sym} 1540 460 0 0 {name=l_MND3_G lab=VBN}
-C {devices/lab_pin.sym} 1580 490 0 1 {name=l_MND3_S lab=VSSA}
-C {devices/lab_pin.sym} 1580 460 0 1 {name=l_MND3_B lab=VSSA}
-T {as MND1} 1520 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 460 0 0 {name=MND4
-W=16
-L=4
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1840 430 0 1 {name=l_MND4_D lab=XN}
-C {devices/lab_pin.sym} 1800 460 0 0 {name=l_MND4_G lab=VBN}
-C {devices/lab_pin.sym} 1840 490 0 1 {name=l_MND4_S lab=VSSA}
-C {devices/lab_pin.sym} 1840 460 0 1 {name=l_MND4_B lab=VSSA}
-T {as MND1} 1780 510 0 0 0.2 0.2 {}
-T {CASCODE BIAS} 0 600 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 690 0 0 {name=MBP
-W=5
-L=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 660 0 1 {name=l_MBP_S lab=VDDA}
-C {devices/lab_pin.sym} -20 690 0 0 {name=l_MBP_G lab=VBPREF}
-C {devices/lab_pin.sym} 20 720 0 1 {name=l_MBP_D lab=VBNC}
-C {devices/lab_pin.sym} 20 690 0 1 {name=l_MBP_B lab=VDDA}
-T {an eighth of the reference, 5 uA} -40 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 690 0 0 {name=RN
-W=0.35
-L=65
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 260 660 0 1 {name=l_RN_P lab=VBNC}
-C {devices/lab_pin.sym} 260 720 0 1 {name=l_RN_M lab=XY}
-C {devices/lab_pin.sym} 240 690 0 0 {name=l_RN_B lab=VSSA}
-T {sets VDS of the NMOS mirror bottoms} 220 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 690 0 0 {name=MNY
-W=8
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 540 660 0 1 {name=l_MNY_D lab=XY}
-C {devices/lab_pin.sym} 500 690 0 0 {name=l_MNY_G lab=XY}
-C {devices/lab_pin.sym} 540 720 0 1 {name=l_MNY_S lab=VSSA}
-C {devices/lab_pin.sym} 540 690 0 1 {name=l_MNY_B lab=VSSA}
-T {half a row device, same density} 480 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 690 0 0 {name=MNS
-W=8
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 800 660 0 1 {name=l_MNS_D lab=VBCREF}
-C {devices/lab_pin.sym} 760 690 0 0 {name=l_MNS_G lab=XY}
-C {devices/lab_pin.sym} 800 720 0 1 {name=l_MNS_S lab=VSSA}
-C {devices/lab_pin.sym} 800 690 0 1 {name=l_MNS_B lab=VSSA}
-T {as MNY, 5 uA for the VBCREF branch} 740 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 690 0 0 {name=MPT
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 -440 0 0 {name=MPT
 W=1.5
 L=4
 nf=1
@@ -553,12 +560,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 660 0 1 {name=l_MPT_S lab=VDDA}
-C {devices/lab_pin.sym} 1020 690 0 0 {name=l_MPT_G lab=VBCREF}
-C {devices/lab_pin.sym} 1060 720 0 1 {name=l_MPT_D lab=XB}
-C {devices/lab_pin.sym} 1060 690 0 1 {name=l_MPT_B lab=VDDA}
-T {half the triode device of a row} 1000 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 690 0 0 {name=MPC
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 -280 0 0 {name=MPC
 W=2
 L=0.5
 nf=1
@@ -572,8 +574,73 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 660 0 1 {name=l_MPC_S lab=XB}
-C {devices/lab_pin.sym} 1280 690 0 0 {name=l_MPC_G lab=VBCREF}
-C {devices/lab_pin.sym} 1320 720 0 1 {name=l_MPC_D lab=VBCREF}
-C {devices/lab_pin.sym} 1320 690 0 1 {name=l_MPC_B lab=VDDA}
-T {half a cascode, same density} 1260 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 120 0 1 {name=MNS
+W=8
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 -440 0 0 {name=MBP
+W=5
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po.sym} 2040 -40 0 0 {name=RN
+W=0.35
+L=65
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 120 0 0 {name=MNY
+W=8
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 1540 -330 0 0 {name=l1 sig_type=std_logic lab=VBCREF}
+C {devices/lab_pin.sym} 20 -235 0 1 {name=l2 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 160 -235 0 1 {name=l3 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 300 -235 0 1 {name=l4 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 440 -235 0 1 {name=l5 sig_type=std_logic lab=VDDA}
+C {devices/lab_wire.sym} 70 -360 0 0 {name=l6 sig_type=std_logic lab=XREF}
+C {devices/lab_pin.sym} 820 -235 0 1 {name=l7 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 960 -235 0 1 {name=l8 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1100 -235 0 1 {name=l9 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1240 -235 0 1 {name=l10 sig_type=std_logic lab=VDDA}
+C {devices/lab_wire.sym} 870 -360 0 0 {name=l11 sig_type=std_logic lab=XCOPY}
+C {devices/lab_wire.sym} 870 -200 0 0 {name=l12 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 820 -15 0 1 {name=l13 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 960 -15 0 1 {name=l14 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1100 -15 0 1 {name=l15 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1240 -15 0 1 {name=l16 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1280 -130 0 1 {name=l17 sig_type=std_logic lab=VBNC}
+C {devices/lab_wire.sym} 870 30 0 0 {name=l18 sig_type=std_logic lab=XN}
+C {devices/lab_wire.sym} 1680 -360 0 0 {name=l19 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 1700 -235 0 1 {name=l20 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 2020 -40 0 0 {name=l21 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 2040 50 0 0 {name=l22 sig_type=std_logic lab=XY}

@@ -1,602 +1,526 @@
-v {xschem version=3.4.5 file_version=1.2
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/gen_unit_sw.tcl} -200 -1000 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -200 -900 0 0 {name=p_VDDL lab=VDDL}
-C {devices/iopin.sym} -200 -860 0 0 {name=p_VSSD lab=VSSD}
-C {devices/iopin.sym} -200 -820 0 0 {name=p_VSWH lab=VSWH}
-C {devices/ipin.sym} -200 -780 0 0 {name=p_CLKL lab=CLKL}
-C {devices/ipin.sym} -200 -740 0 0 {name=p_RA lab=RA}
-C {devices/ipin.sym} -200 -700 0 0 {name=p_RB lab=RB}
-C {devices/ipin.sym} -200 -660 0 0 {name=p_CB lab=CB}
-C {devices/iopin.sym} -200 -620 0 0 {name=p_S lab=S}
-C {devices/iopin.sym} -200 -580 0 0 {name=p_OUTP lab=OUTP}
-C {devices/iopin.sym} -200 -540 0 0 {name=p_OUTN lab=OUTN}
-C {sky130_fd_pr/pfet_01v8.sym} 160 -780 0 0 {name=MCP
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 140 -780 120 -780 {lab=CLKL}
-C {devices/lab_pin.sym} 120 -780 0 0 {name=l1 sig_type=std_logic lab=CLKL}
-N 180 -810 180 -830 {lab=VDDL}
-C {devices/lab_pin.sym} 180 -830 3 0 {name=l2 sig_type=std_logic lab=VDDL}
-N 180 -750 180 -730 {lab=CLKB}
-C {devices/lab_pin.sym} 180 -730 1 0 {name=l3 sig_type=std_logic lab=CLKB}
-N 180 -780 200 -780 {lab=VDDL}
-C {devices/lab_pin.sym} 200 -780 2 0 {name=l4 sig_type=std_logic lab=VDDL}
-T {MCP W=0.42 L=0.15
-Minimum size, since it drives
-only the two CLKB gates of
-this cell.} 220 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 160 -420 0 0 {name=MCN
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 140 -420 120 -420 {lab=CLKL}
-C {devices/lab_pin.sym} 120 -420 0 0 {name=l5 sig_type=std_logic lab=CLKL}
-N 180 -450 180 -470 {lab=CLKB}
-C {devices/lab_pin.sym} 180 -470 3 0 {name=l6 sig_type=std_logic lab=CLKB}
-N 180 -390 180 -370 {lab=VSSD}
-C {devices/lab_pin.sym} 180 -370 1 0 {name=l7 sig_type=std_logic lab=VSSD}
-N 180 -420 200 -420 {lab=VSSD}
-C {devices/lab_pin.sym} 200 -420 2 0 {name=l8 sig_type=std_logic lab=VSSD}
-T {MCN W=0.42 L=0.15
-Minimum size, as MCP.} 220 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -1140 0 0 {name=MP3
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 620 -1140 600 -1140 {lab=RA}
-C {devices/lab_pin.sym} 600 -1140 0 0 {name=l9 sig_type=std_logic lab=RA}
-N 660 -1170 660 -1190 {lab=VDDL}
-C {devices/lab_pin.sym} 660 -1190 3 0 {name=l10 sig_type=std_logic lab=VDDL}
-N 660 -1110 660 -1090 {lab=P2}
-C {devices/lab_pin.sym} 660 -1090 1 0 {name=l11 sig_type=std_logic lab=P2}
-N 660 -1140 680 -1140 {lab=VDDL}
-C {devices/lab_pin.sym} 680 -1140 2 0 {name=l12 sig_type=std_logic lab=VDDL}
-T {MP3 W=0.42 L=0.15
-Minimum size, since the 25 ns
-transparent half period leaves
-ample time for the AOI21.} 700 -1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 -1140 0 0 {name=MP4
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1000 -1140 980 -1140 {lab=CB}
-C {devices/lab_pin.sym} 980 -1140 0 0 {name=l13 sig_type=std_logic lab=CB}
-N 1040 -1170 1040 -1190 {lab=VDDL}
-C {devices/lab_pin.sym} 1040 -1190 3 0 {name=l14 sig_type=std_logic lab=VDDL}
-N 1040 -1110 1040 -1090 {lab=P2}
-C {devices/lab_pin.sym} 1040 -1090 1 0 {name=l15 sig_type=std_logic lab=P2}
-N 1040 -1140 1060 -1140 {lab=VDDL}
-C {devices/lab_pin.sym} 1060 -1140 2 0 {name=l16 sig_type=std_logic lab=VDDL}
-T {MP4 W=0.42 L=0.15
-Minimum size, as MP3.} 1080 -1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 830 -960 0 0 {name=MP2
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 810 -960 790 -960 {lab=RB}
-C {devices/lab_pin.sym} 790 -960 0 0 {name=l17 sig_type=std_logic lab=RB}
-N 850 -990 850 -1010 {lab=P2}
-C {devices/lab_pin.sym} 850 -1010 3 0 {name=l18 sig_type=std_logic lab=P2}
-N 850 -930 850 -910 {lab=P1}
-C {devices/lab_pin.sym} 850 -910 1 0 {name=l19 sig_type=std_logic lab=P1}
-N 850 -960 870 -960 {lab=VDDL}
-C {devices/lab_pin.sym} 870 -960 2 0 {name=l20 sig_type=std_logic lab=VDDL}
-T {MP2 W=0.42 L=0.15
-Minimum size, as MP3.} 890 -1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 830 -780 0 0 {name=MP1
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 810 -780 790 -780 {lab=CLKL}
-C {devices/lab_pin.sym} 790 -780 0 0 {name=l21 sig_type=std_logic lab=CLKL}
-N 850 -810 850 -830 {lab=P1}
-C {devices/lab_pin.sym} 850 -830 3 0 {name=l22 sig_type=std_logic lab=P1}
-N 850 -750 850 -730 {lab=QB}
-C {devices/lab_pin.sym} 850 -730 1 0 {name=l23 sig_type=std_logic lab=QB}
-N 850 -780 870 -780 {lab=VDDL}
-C {devices/lab_pin.sym} 870 -780 2 0 {name=l24 sig_type=std_logic lab=VDDL}
-T {MP1 W=0.42 L=0.15
-Minimum size. The clocked
-device sits next to QB, so
-inputs that change after
-closing share no charge with
-QB.} 890 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 830 -420 0 0 {name=MN1
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 810 -420 790 -420 {lab=CLKB}
-C {devices/lab_pin.sym} 790 -420 0 0 {name=l25 sig_type=std_logic lab=CLKB}
-N 850 -450 850 -470 {lab=QB}
-C {devices/lab_pin.sym} 850 -470 3 0 {name=l26 sig_type=std_logic lab=QB}
-N 850 -390 850 -370 {lab=N1}
-C {devices/lab_pin.sym} 850 -370 1 0 {name=l27 sig_type=std_logic lab=N1}
-N 850 -420 870 -420 {lab=VSSD}
-C {devices/lab_pin.sym} 870 -420 2 0 {name=l28 sig_type=std_logic lab=VSSD}
-T {MN1 W=0.42 L=0.15
-Minimum size, next to QB as
-MP1.} 890 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -240 0 0 {name=MN2
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 620 -240 600 -240 {lab=RB}
-C {devices/lab_pin.sym} 600 -240 0 0 {name=l29 sig_type=std_logic lab=RB}
-N 660 -270 660 -290 {lab=N1}
-C {devices/lab_pin.sym} 660 -290 3 0 {name=l30 sig_type=std_logic lab=N1}
-N 660 -210 660 -190 {lab=VSSD}
-C {devices/lab_pin.sym} 660 -190 1 0 {name=l31 sig_type=std_logic lab=VSSD}
-N 660 -240 680 -240 {lab=VSSD}
-C {devices/lab_pin.sym} 680 -240 2 0 {name=l32 sig_type=std_logic lab=VSSD}
-T {MN2 W=0.42 L=0.15
-Minimum size, as MP3.} 700 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 -240 0 0 {name=MN3
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1000 -240 980 -240 {lab=RA}
-C {devices/lab_pin.sym} 980 -240 0 0 {name=l33 sig_type=std_logic lab=RA}
-N 1040 -270 1040 -290 {lab=N1}
-C {devices/lab_pin.sym} 1040 -290 3 0 {name=l34 sig_type=std_logic lab=N1}
-N 1040 -210 1040 -190 {lab=N2}
-C {devices/lab_pin.sym} 1040 -190 1 0 {name=l35 sig_type=std_logic lab=N2}
-N 1040 -240 1060 -240 {lab=VSSD}
-C {devices/lab_pin.sym} 1060 -240 2 0 {name=l36 sig_type=std_logic lab=VSSD}
-T {MN3 W=0.42 L=0.15
-Minimum size, as MP3.} 1080 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 -60 0 0 {name=MN4
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1000 -60 980 -60 {lab=CB}
-C {devices/lab_pin.sym} 980 -60 0 0 {name=l37 sig_type=std_logic lab=CB}
-N 1040 -90 1040 -110 {lab=N2}
-C {devices/lab_pin.sym} 1040 -110 3 0 {name=l38 sig_type=std_logic lab=N2}
-N 1040 -30 1040 -10 {lab=VSSD}
-C {devices/lab_pin.sym} 1040 -10 1 0 {name=l39 sig_type=std_logic lab=VSSD}
-N 1040 -60 1060 -60 {lab=VSSD}
-C {devices/lab_pin.sym} 1060 -60 2 0 {name=l40 sig_type=std_logic lab=VSSD}
-T {MN4 W=0.42 L=0.15
-Minimum size, as MP3.} 1080 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 -780 0 0 {name=MP5
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1420 -780 1400 -780 {lab=QB}
-C {devices/lab_pin.sym} 1400 -780 0 0 {name=l41 sig_type=std_logic lab=QB}
-N 1460 -810 1460 -830 {lab=VDDL}
-C {devices/lab_pin.sym} 1460 -830 3 0 {name=l42 sig_type=std_logic lab=VDDL}
-N 1460 -750 1460 -730 {lab=Q}
-C {devices/lab_pin.sym} 1460 -730 1 0 {name=l43 sig_type=std_logic lab=Q}
-N 1460 -780 1480 -780 {lab=VDDL}
-C {devices/lab_pin.sym} 1480 -780 2 0 {name=l44 sig_type=std_logic lab=VDDL}
-T {MP5 W=0.42 L=0.15
-Minimum size, since Q drives
-only the GP driver and the
-feedback.} 1500 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 -420 0 0 {name=MN5
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1420 -420 1400 -420 {lab=QB}
-C {devices/lab_pin.sym} 1400 -420 0 0 {name=l45 sig_type=std_logic lab=QB}
-N 1460 -450 1460 -470 {lab=Q}
-C {devices/lab_pin.sym} 1460 -470 3 0 {name=l46 sig_type=std_logic lab=Q}
-N 1460 -390 1460 -370 {lab=VSSD}
-C {devices/lab_pin.sym} 1460 -370 1 0 {name=l47 sig_type=std_logic lab=VSSD}
-N 1460 -420 1480 -420 {lab=VSSD}
-C {devices/lab_pin.sym} 1480 -420 2 0 {name=l48 sig_type=std_logic lab=VSSD}
-T {MN5 W=0.42 L=0.15
-Minimum size, as MP5.} 1500 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 -960 0 0 {name=MP6
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1840 -960 1820 -960 {lab=Q}
-C {devices/lab_pin.sym} 1820 -960 0 0 {name=l49 sig_type=std_logic lab=Q}
-N 1880 -990 1880 -1010 {lab=VDDL}
-C {devices/lab_pin.sym} 1880 -1010 3 0 {name=l50 sig_type=std_logic lab=VDDL}
-N 1880 -930 1880 -910 {lab=P3}
-C {devices/lab_pin.sym} 1880 -910 1 0 {name=l51 sig_type=std_logic lab=P3}
-N 1880 -960 1900 -960 {lab=VDDL}
-C {devices/lab_pin.sym} 1900 -960 2 0 {name=l52 sig_type=std_logic lab=VDDL}
-T {MP6 W=0.42 L=0.15
-Minimum size, since the
-clocked feedback only holds QB
-while CLKL is high.} 1920 -1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 -780 0 0 {name=MP7
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1840 -780 1820 -780 {lab=CLKB}
-C {devices/lab_pin.sym} 1820 -780 0 0 {name=l53 sig_type=std_logic lab=CLKB}
-N 1880 -810 1880 -830 {lab=P3}
-C {devices/lab_pin.sym} 1880 -830 3 0 {name=l54 sig_type=std_logic lab=P3}
-N 1880 -750 1880 -730 {lab=QB}
-C {devices/lab_pin.sym} 1880 -730 1 0 {name=l55 sig_type=std_logic lab=QB}
-N 1880 -780 1900 -780 {lab=VDDL}
-C {devices/lab_pin.sym} 1900 -780 2 0 {name=l56 sig_type=std_logic lab=VDDL}
-T {MP7 W=0.42 L=0.15
-Minimum size, as MP6.} 1920 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 -420 0 0 {name=MN7
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1840 -420 1820 -420 {lab=CLKL}
-C {devices/lab_pin.sym} 1820 -420 0 0 {name=l57 sig_type=std_logic lab=CLKL}
-N 1880 -450 1880 -470 {lab=QB}
-C {devices/lab_pin.sym} 1880 -470 3 0 {name=l58 sig_type=std_logic lab=QB}
-N 1880 -390 1880 -370 {lab=N3}
-C {devices/lab_pin.sym} 1880 -370 1 0 {name=l59 sig_type=std_logic lab=N3}
-N 1880 -420 1900 -420 {lab=VSSD}
-C {devices/lab_pin.sym} 1900 -420 2 0 {name=l60 sig_type=std_logic lab=VSSD}
-T {MN7 W=0.42 L=0.15
-Minimum size, as MP6.} 1920 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 -240 0 0 {name=MN6
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1840 -240 1820 -240 {lab=Q}
-C {devices/lab_pin.sym} 1820 -240 0 0 {name=l61 sig_type=std_logic lab=Q}
-N 1880 -270 1880 -290 {lab=N3}
-C {devices/lab_pin.sym} 1880 -290 3 0 {name=l62 sig_type=std_logic lab=N3}
-N 1880 -210 1880 -190 {lab=VSSD}
-C {devices/lab_pin.sym} 1880 -190 1 0 {name=l63 sig_type=std_logic lab=VSSD}
-N 1880 -240 1900 -240 {lab=VSSD}
-C {devices/lab_pin.sym} 1900 -240 2 0 {name=l64 sig_type=std_logic lab=VSSD}
-T {MN6 W=0.42 L=0.15
-Minimum size, as MP6.} 1920 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2370 -960 0 0 {name=MPDP
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 2350 -960 2330 -960 {lab=Q}
-C {devices/lab_pin.sym} 2330 -960 0 0 {name=l65 sig_type=std_logic lab=Q}
-N 2390 -990 2390 -1010 {lab=VSWH}
-C {devices/lab_pin.sym} 2390 -1010 3 0 {name=l66 sig_type=std_logic lab=VSWH}
-N 2390 -930 2390 -910 {lab=GP}
-C {devices/lab_pin.sym} 2390 -910 1 0 {name=l67 sig_type=std_logic lab=GP}
-N 2390 -960 2410 -960 {lab=VSWH}
-C {devices/lab_pin.sym} 2410 -960 2 0 {name=l68 sig_type=std_logic lab=VSWH}
-T {MPDP W=0.42 L=0.15
-Standard Vt keeper that only
-completes the off level at
-VSWH. At low VSWH it is too
-weak to run ahead of MNUP.} 2430 -1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2370 -690 0 0 {name=MNUP
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2350 -690 2330 -690 {lab=QB}
-C {devices/lab_pin.sym} 2330 -690 0 0 {name=l69 sig_type=std_logic lab=QB}
-N 2390 -720 2390 -740 {lab=VSWH}
-C {devices/lab_pin.sym} 2390 -740 3 0 {name=l70 sig_type=std_logic lab=VSWH}
-N 2390 -660 2390 -640 {lab=GP}
-C {devices/lab_pin.sym} 2390 -640 1 0 {name=l71 sig_type=std_logic lab=GP}
-N 2390 -690 2410 -690 {lab=VSSD}
-C {devices/lab_pin.sym} 2410 -690 2 0 {name=l72 sig_type=std_logic lab=VSSD}
-T {MNUP W=0.42 L=0.15
-Source follower from VSWH. QB
-starts it together with the
-fall of GN, so the two gate
-edges begin at once. It loses
-drive as GP rises, which keeps
-the rise slower than the fall.} 2430 -730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2370 -420 0 0 {name=MNDP
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2350 -420 2330 -420 {lab=Q}
-C {devices/lab_pin.sym} 2330 -420 0 0 {name=l73 sig_type=std_logic lab=Q}
-N 2390 -450 2390 -470 {lab=GP}
-C {devices/lab_pin.sym} 2390 -470 3 0 {name=l74 sig_type=std_logic lab=GP}
-N 2390 -390 2390 -370 {lab=VSSD}
-C {devices/lab_pin.sym} 2390 -370 1 0 {name=l75 sig_type=std_logic lab=VSSD}
-N 2390 -420 2410 -420 {lab=VSSD}
-C {devices/lab_pin.sym} 2410 -420 2 0 {name=l76 sig_type=std_logic lab=VSSD}
-T {MNDP W=0.42 L=0.15
-Full VDDL gate drive makes the
-falling (turn-on) edge the
-fast one.} 2430 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 -960 0 0 {name=MPDN
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 2920 -960 2900 -960 {lab=QB}
-C {devices/lab_pin.sym} 2900 -960 0 0 {name=l77 sig_type=std_logic lab=QB}
-N 2960 -990 2960 -1010 {lab=VSWH}
-C {devices/lab_pin.sym} 2960 -1010 3 0 {name=l78 sig_type=std_logic lab=VSWH}
-N 2960 -930 2960 -910 {lab=GN}
-C {devices/lab_pin.sym} 2960 -910 1 0 {name=l79 sig_type=std_logic lab=GN}
-N 2960 -960 2980 -960 {lab=VSWH}
-C {devices/lab_pin.sym} 2980 -960 2 0 {name=l80 sig_type=std_logic lab=VSWH}
-T {MPDN W=0.42 L=0.15
-Keeper, as MPDP.} 3000 -1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 -690 0 0 {name=MNUN
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2920 -690 2900 -690 {lab=Q}
-C {devices/lab_pin.sym} 2900 -690 0 0 {name=l81 sig_type=std_logic lab=Q}
-N 2960 -720 2960 -740 {lab=VSWH}
-C {devices/lab_pin.sym} 2960 -740 3 0 {name=l82 sig_type=std_logic lab=VSWH}
-N 2960 -660 2960 -640 {lab=GN}
-C {devices/lab_pin.sym} 2960 -640 1 0 {name=l83 sig_type=std_logic lab=GN}
-N 2960 -690 2980 -690 {lab=VSSD}
-C {devices/lab_pin.sym} 2980 -690 2 0 {name=l84 sig_type=std_logic lab=VSSD}
-T {MNUN W=0.42 L=0.15
-Follower started by Q together
-with the fall of GP, as MNUP.} 3000 -730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 -420 0 0 {name=MNDN
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2920 -420 2900 -420 {lab=QB}
-C {devices/lab_pin.sym} 2900 -420 0 0 {name=l85 sig_type=std_logic lab=QB}
-N 2960 -450 2960 -470 {lab=GN}
-C {devices/lab_pin.sym} 2960 -470 3 0 {name=l86 sig_type=std_logic lab=GN}
-N 2960 -390 2960 -370 {lab=VSSD}
-C {devices/lab_pin.sym} 2960 -370 1 0 {name=l87 sig_type=std_logic lab=VSSD}
-N 2960 -420 2980 -420 {lab=VSSD}
-C {devices/lab_pin.sym} 2980 -420 2 0 {name=l88 sig_type=std_logic lab=VSSD}
-T {MNDN W=0.42 L=0.15
-Fast falling edge, as MNDP.} 3000 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3520 -690 0 0 {name=MSP
-L=0.35
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 3500 -690 3480 -690 {lab=GP}
-C {devices/lab_pin.sym} 3480 -690 0 0 {name=l89 sig_type=std_logic lab=GP}
-N 3540 -720 3540 -740 {lab=S}
-C {devices/lab_pin.sym} 3540 -740 3 0 {name=l90 sig_type=std_logic lab=S}
-N 3540 -660 3540 -640 {lab=OUTP}
-C {devices/lab_pin.sym} 3540 -640 1 0 {name=l91 sig_type=std_logic lab=OUTP}
-N 3540 -690 3560 -690 {lab=S}
-C {devices/lab_pin.sym} 3560 -690 2 0 {name=l92 sig_type=std_logic lab=S}
-T {MSP W=2 L=0.35
-Switch size fixed for the
+T {CLOCK} -440 -880 0 0 0.45 0.45 {}
+T {LATCH} 60 -880 0 0 0.45 0.45 {}
+T {DRIVERS} 1400 -880 0 0 0.45 0.45 {}
+T {SWITCHES} 2440 -880 0 0 0.45 0.45 {}
+T {Minimum size, since it
+drives only the two CLKB
+gates of this cell.} -190 -630 0 0 0.2 0.2 {}
+T {Minimum size, as MCP.} -190 -460 0 0 0.2 0.2 {}
+T {MP3: minimum size,
+since the 25 ns
+transparent half
+period leaves ample
+time for the AOI21.} 150 -500 0 0 0.2 0.2 {}
+T {MP4, MP2, MN2, MN3 and
+MN4: minimum size, as
+MP3.} 330 -500 0 0 0.2 0.2 {}
+T {MP1: minimum size. The
+clocked device sits next
+to QB, so inputs that
+change after closing share
+no charge with QB.} 690 -600 0 0 0.2 0.2 {}
+T {MN1: minimum size,
+next to QB as MP1.} 690 -40 0 0 0.2 0.2 {}
+T {MP5: minimum size,
+since Q drives only
+small gates: MPDP,
+MNDP, MNUN and the
+feedback pair.} 930 -600 0 0 0.2 0.2 {}
+T {MN5: minimum size,
+as MP5.} 930 -40 0 0 0.2 0.2 {}
+T {MP6: minimum size, since the clocked
+feedback only holds QB while CLKL is
+high. MP7, MN7 and MN6 as MP6.} 1210 -660 0 0 0.2 0.2 {}
+T {MPDP: standard Vt keeper that only
+completes the off level at VSWH. At
+low VSWH it is too weak to run ahead
+of MNUP.} 1490 -760 0 0 0.2 0.2 {}
+T {MNUP: source follower from VSWH. QB
+starts it together with the fall of
+GN, so the two gate edges begin at
+once. It loses drive as GP rises,
+which keeps the rise slower than the
+fall.} 1490 -670 0 0 0.2 0.2 {}
+T {MNDP: full VDDL gate drive
+makes the falling (turn-on)
+edge the fast one.} 1490 50 0 0 0.2 0.2 {}
+T {MPDN: keeper, as MPDP.} 1990 -760 0 0 0.2 0.2 {}
+T {MNUN: follower started by Q together
+with the fall of GP, as MNUP.} 1990 -700 0 0 0.2 0.2 {}
+T {MNDN: fast falling edge, as
+MNDP.} 1990 50 0 0 0.2 0.2 {}
+T {MSP: switch size fixed for the
 array, body at S. On for a
-cell that is on.} 3580 -730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3520 -420 0 0 {name=MSN
-L=0.35
+cell that is on.} 2480 -40 0 0 0.2 0.2 {}
+T {MSN: on for a cell that is
+off, as MSP.} 2480 40 0 0 0.2 0.2 {}
+N -480 -780 2240 -780 {lab=VSWH}
+N -480 -700 1260 -700 {lab=VDDL}
+N -480 220 2780 220 {lab=VSSD}
+N -280 -700 -280 -630 {lab=VDDL}
+N -280 -600 -260 -600 {lab=VDDL}
+N -260 -630 -260 -600 {lab=VDDL}
+N -280 -630 -260 -630 {lab=VDDL}
+N -280 -410 -280 220 {lab=VSSD}
+N -280 -440 -260 -440 {lab=VSSD}
+N -260 -440 -260 -410 {lab=VSSD}
+N -280 -410 -260 -410 {lab=VSSD}
+N -320 -600 -320 -440 {lab=CLKL}
+N -480 -520 -320 -520 {lab=CLKL}
+N -280 -570 -280 -470 {lab=CLKB}
+N -280 -520 -200 -520 {lab=CLKB}
+N 20 -380 100 -380 {lab=RA}
+N 20 -320 460 -320 {lab=RB}
+N 20 -260 280 -260 {lab=CB}
+N 100 -600 100 0 {lab=RA}
+N 280 -600 280 120 {lab=CB}
+N 460 -440 460 0 {lab=RB}
+N 140 -700 140 -630 {lab=VDDL}
+N 140 -600 160 -600 {lab=VDDL}
+N 160 -630 160 -600 {lab=VDDL}
+N 140 -630 160 -630 {lab=VDDL}
+N 140 -570 140 -520 {lab=P2}
+N 320 -700 320 -630 {lab=VDDL}
+N 320 -600 340 -600 {lab=VDDL}
+N 340 -630 340 -600 {lab=VDDL}
+N 320 -630 340 -630 {lab=VDDL}
+N 320 -570 320 -520 {lab=P2}
+N 500 -520 500 -470 {lab=P2}
+N 140 -520 320 -520 {lab=P2}
+N 320 -520 500 -520 {lab=P2}
+N 500 -440 520 -440 {lab=VDDL}
+N 520 -440 520 -400 {lab=VDDL}
+N 500 -410 500 -380 {lab=P1}
+N 500 -380 680 -380 {lab=P1}
+N 680 -380 680 -350 {lab=P1}
+N 680 -320 700 -320 {lab=VDDL}
+N 700 -320 700 -280 {lab=VDDL}
+N 680 -290 680 -190 {lab=QB}
+N 680 -160 700 -160 {lab=VSSD}
+N 700 -160 700 -115 {lab=VSSD}
+N 680 -130 680 -80 {lab=N1}
+N 500 -80 500 -30 {lab=N1}
+N 140 -80 140 -30 {lab=N1}
+N 140 -80 500 -80 {lab=N1}
+N 500 -80 680 -80 {lab=N1}
+N 140 30 140 90 {lab=N2}
+N 140 90 320 90 {lab=N2}
+N 140 0 160 0 {lab=VSSD}
+N 160 0 160 45 {lab=VSSD}
+N 500 30 500 220 {lab=VSSD}
+N 500 0 520 0 {lab=VSSD}
+N 520 0 520 30 {lab=VSSD}
+N 500 30 520 30 {lab=VSSD}
+N 320 150 320 220 {lab=VSSD}
+N 320 120 340 120 {lab=VSSD}
+N 340 120 340 150 {lab=VSSD}
+N 320 150 340 150 {lab=VSSD}
+N 880 -320 880 -160 {lab=QB}
+N 920 -700 920 -350 {lab=VDDL}
+N 920 -320 940 -320 {lab=VDDL}
+N 940 -350 940 -320 {lab=VDDL}
+N 920 -350 940 -350 {lab=VDDL}
+N 920 -130 920 220 {lab=VSSD}
+N 920 -160 940 -160 {lab=VSSD}
+N 940 -160 940 -130 {lab=VSSD}
+N 920 -130 940 -130 {lab=VSSD}
+N 920 -290 920 -190 {lab=Q}
+N 1200 -700 1200 -470 {lab=VDDL}
+N 1200 -440 1220 -440 {lab=VDDL}
+N 1220 -470 1220 -440 {lab=VDDL}
+N 1200 -470 1220 -470 {lab=VDDL}
+N 1200 -410 1200 -350 {lab=P3}
+N 1200 -320 1220 -320 {lab=VDDL}
+N 1220 -320 1220 -280 {lab=VDDL}
+N 1200 -290 1200 -190 {lab=QB}
+N 1200 -160 1220 -160 {lab=VSSD}
+N 1220 -160 1220 -115 {lab=VSSD}
+N 1200 -130 1200 -30 {lab=N3}
+N 1200 30 1200 220 {lab=VSSD}
+N 1200 0 1220 0 {lab=VSSD}
+N 1220 0 1220 30 {lab=VSSD}
+N 1200 30 1220 30 {lab=VSSD}
+N 1060 -440 1160 -440 {lab=Q}
+N 1060 -440 1060 0 {lab=Q}
+N 1060 0 1160 0 {lab=Q}
+N 680 -250 880 -250 {lab=QB}
+N 880 -250 1200 -250 {lab=QB}
+N 1200 -250 1780 -250 {lab=QB}
+N 1780 -250 1940 -250 {lab=QB}
+N 920 -210 1060 -210 {lab=Q}
+N 1060 -210 1440 -210 {lab=Q}
+N 1480 -780 1480 -470 {lab=VSWH}
+N 1480 -440 1500 -440 {lab=VSWH}
+N 1500 -470 1500 -440 {lab=VSWH}
+N 1480 -470 1500 -470 {lab=VSWH}
+N 1440 -440 1440 0 {lab=Q}
+N 1480 -410 1480 -30 {lab=GP}
+N 1480 30 1480 220 {lab=VSSD}
+N 1480 0 1500 0 {lab=VSSD}
+N 1500 0 1500 30 {lab=VSSD}
+N 1480 30 1500 30 {lab=VSSD}
+N 1740 -780 1740 -470 {lab=VSWH}
+N 1740 -410 1740 -350 {lab=GP}
+N 1480 -350 1740 -350 {lab=GP}
+N 1780 -440 1780 -250 {lab=QB}
+N 1720 -440 1740 -440 {lab=VSSD}
+N 1720 -440 1720 -395 {lab=VSSD}
+N 1980 -780 1980 -470 {lab=VSWH}
+N 1980 -440 2000 -440 {lab=VSWH}
+N 2000 -470 2000 -440 {lab=VSWH}
+N 1980 -470 2000 -470 {lab=VSWH}
+N 1940 -440 1940 0 {lab=QB}
+N 1980 -410 1980 -30 {lab=GN}
+N 1980 30 1980 220 {lab=VSSD}
+N 1980 0 2000 0 {lab=VSSD}
+N 2000 0 2000 30 {lab=VSSD}
+N 1980 30 2000 30 {lab=VSSD}
+N 2240 -780 2240 -470 {lab=VSWH}
+N 2240 -410 2240 -350 {lab=GN}
+N 1980 -350 2240 -350 {lab=GN}
+N 1440 -150 2280 -150 {lab=Q}
+N 2280 -440 2280 -150 {lab=Q}
+N 2220 -440 2240 -440 {lab=VSSD}
+N 2220 -440 2220 -395 {lab=VSSD}
+N 2520 -300 2520 -230 {lab=S}
+N 2520 -200 2540 -200 {lab=S}
+N 2540 -230 2540 -200 {lab=S}
+N 2520 -230 2540 -230 {lab=S}
+N 2720 -300 2720 -230 {lab=S}
+N 2700 -200 2720 -200 {lab=S}
+N 2700 -230 2700 -200 {lab=S}
+N 2700 -230 2720 -230 {lab=S}
+N 2520 -300 2920 -300 {lab=S}
+N 2520 -170 2520 -100 {lab=OUTP}
+N 2520 -100 2920 -100 {lab=OUTP}
+N 2720 -170 2920 -170 {lab=OUTN}
+C {devices/iopin.sym} -480 -700 0 1 {name=p_VDDL lab=VDDL}
+C {devices/iopin.sym} -480 220 0 1 {name=p_VSSD lab=VSSD}
+C {devices/iopin.sym} -480 -780 0 1 {name=p_VSWH lab=VSWH}
+C {devices/ipin.sym} -480 -520 0 0 {name=p_CLKL lab=CLKL}
+C {devices/ipin.sym} 20 -380 0 0 {name=p_RA lab=RA}
+C {devices/ipin.sym} 20 -320 0 0 {name=p_RB lab=RB}
+C {devices/ipin.sym} 20 -260 0 0 {name=p_CB lab=CB}
+C {devices/iopin.sym} 2920 -300 0 0 {name=p_S lab=S}
+C {devices/iopin.sym} 2920 -100 0 0 {name=p_OUTP lab=OUTP}
+C {devices/iopin.sym} 2920 -170 0 0 {name=p_OUTN lab=OUTN}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -600 0 0 {name=MCP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -440 0 0 {name=MCN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 120 -600 0 0 {name=MP3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=MP4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -440 0 0 {name=MP2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -320 0 0 {name=MP1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -160 0 0 {name=MN1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 120 0 0 0 {name=MN3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=MN2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 300 120 0 0 {name=MN4
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -320 0 0 {name=MP5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -160 0 0 {name=MN5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -440 0 0 {name=MP6
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -320 0 0 {name=MP7
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 -160 0 0 {name=MN7
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 0 0 0 {name=MN6
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -440 0 0 {name=MPDP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MNDP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -440 0 1 {name=MNUP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 -440 0 0 {name=MPDN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 0 0 0 {name=MNDN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -440 0 1 {name=MNUN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -200 0 0 {name=MSP
 W=2
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -608,14 +532,42 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 3500 -420 3480 -420 {lab=GN}
-C {devices/lab_pin.sym} 3480 -420 0 0 {name=l93 sig_type=std_logic lab=GN}
-N 3540 -450 3540 -470 {lab=S}
-C {devices/lab_pin.sym} 3540 -470 3 0 {name=l94 sig_type=std_logic lab=S}
-N 3540 -390 3540 -370 {lab=OUTN}
-C {devices/lab_pin.sym} 3540 -370 1 0 {name=l95 sig_type=std_logic lab=OUTN}
-N 3540 -420 3560 -420 {lab=S}
-C {devices/lab_pin.sym} 3560 -420 2 0 {name=l96 sig_type=std_logic lab=S}
-T {MSN W=2 L=0.35
-On for a cell that is off, as
-MSP.} 3580 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2740 -200 0 1 {name=MSN
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -200 -520 0 1 {name=l1 sig_type=std_logic lab=CLKB}
+C {devices/lab_wire.sym} 390 -520 0 0 {name=l2 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 520 -400 0 1 {name=l3 sig_type=std_logic lab=VDDL}
+C {devices/lab_wire.sym} 640 -380 0 0 {name=l4 sig_type=std_logic lab=P1}
+C {devices/lab_pin.sym} 640 -320 0 0 {name=l5 sig_type=std_logic lab=CLKL}
+C {devices/lab_pin.sym} 700 -280 0 1 {name=l6 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 640 -160 0 0 {name=l7 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 700 -115 0 1 {name=l8 sig_type=std_logic lab=VSSD}
+C {devices/lab_wire.sym} 210 -80 0 0 {name=l9 sig_type=std_logic lab=N1}
+C {devices/lab_wire.sym} 210 90 0 0 {name=l10 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 160 45 0 1 {name=l11 sig_type=std_logic lab=VSSD}
+C {devices/lab_wire.sym} 1200 -380 0 0 {name=l12 sig_type=std_logic lab=P3}
+C {devices/lab_pin.sym} 1160 -320 0 0 {name=l13 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 1220 -280 0 1 {name=l14 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 1160 -160 0 0 {name=l15 sig_type=std_logic lab=CLKL}
+C {devices/lab_pin.sym} 1220 -115 0 1 {name=l16 sig_type=std_logic lab=VSSD}
+C {devices/lab_wire.sym} 1200 -80 0 0 {name=l17 sig_type=std_logic lab=N3}
+C {devices/lab_wire.sym} 740 -250 0 0 {name=l18 sig_type=std_logic lab=QB}
+C {devices/lab_wire.sym} 980 -210 0 0 {name=l19 sig_type=std_logic lab=Q}
+C {devices/lab_wire.sym} 1480 -100 0 0 {name=l20 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 1720 -395 0 0 {name=l21 sig_type=std_logic lab=VSSD}
+C {devices/lab_wire.sym} 1980 -100 0 0 {name=l22 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 2220 -395 0 0 {name=l23 sig_type=std_logic lab=VSSD}
+C {devices/lab_pin.sym} 2480 -200 0 0 {name=l24 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 2760 -200 0 1 {name=l25 sig_type=std_logic lab=GN}
