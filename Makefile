@@ -8,7 +8,8 @@ export PDK_ROOT PDK
 
 LEAF_CELLS := savtx_opamp savtx_refdev savtx_manifold_row savtx_swbias savtx_unit_sw
 NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
-TYPED := spice/savtx_srcarray.spice spice/savtx_swarray.spice bench/srcarray_drains.inc
+TYPED := spice/savtx_srcarray.spice spice/savtx_swarray.spice bench/srcarray_drains.inc \
+	bench/static_codes.inc bench/model_codes.inc
 LAYOUT := build/layout/savtx_srcarray.gds
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -60,6 +61,12 @@ spice/savtx_swarray.spice: spice/gen_swarray.tcl
 bench/srcarray_drains.inc: bench/gen_srcarray_drains.tcl spice/wrap.tcl
 	tclsh $< > $@.tmp && mv $@.tmp $@
 
+bench/static_codes.inc: bench/gen_static_codes.tcl bench/pwl.tcl
+	tclsh $< > $@.tmp && mv $@.tmp $@
+
+bench/model_codes.inc: bench/gen_static_codes.tcl bench/pwl.tcl
+	tclsh $< steps > $@.tmp && mv $@.tmp $@
+
 # DRAWN SOURCE ARRAY
 # Magic returns 0 after an error in its script, so the rule removes the old GDS first and checks
 # that a new one was written.
@@ -79,6 +86,7 @@ layout-image: $(LAYOUT) layout/plot_srcarray.py
 # DECODER
 include rtl/decoder.mk
 include flow/flow.mk
+include doc/plots.mk
 
 # RUNS
 demo: all

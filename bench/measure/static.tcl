@@ -19,11 +19,11 @@ proc static::differential_ma {current outp outn} {
     return [expr {1e3 * $current * ($outp - $outn) / $sum}]
 }
 
-# Averages of each column over the window that ends each code. The code column steps from k to k+1
-# at the end of code k; the last code ends with the record.
+# End of the averaging window of each code. The code column steps from k to k+1 at the end of
+# code k; the last code ends with the record.
 # The window stops a guard before each step, because the code column crosses half-way through the
 # lines' edge and a long time step across that edge would carry the next code into the average.
-proc static::settled {table names} {
+proc static::code_ends {table} {
     variable window
     variable guard
     variable codes
@@ -45,7 +45,14 @@ proc static::settled {table names} {
         }
         set previous $end
     }
+    return $ends
+}
 
+# Averages of each column over the window that ends each code.
+proc static::settled {table names} {
+    variable window
+    set times [wave::column $table time]
+    set ends [static::code_ends $table]
     set result {}
     foreach name $names {
         set column [wave::column $table $name]

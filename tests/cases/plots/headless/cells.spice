@@ -1,0 +1,2 @@
+.subckt savtx_srcarray VDDA VSSA
+.ends
