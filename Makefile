@@ -21,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 3400000)}' /proc/meminfo); \
 	echo $$(( memory < cores ? (memory > 0 ? memory : 1) : cores )))
 
-.PHONY: all netlists typed schematic-images layout layout-image demo static test unit signoff clean
+.PHONY: all netlists typed schematic-images layout layout-image decoder-image demo static test unit signoff clean
 
 all: netlists typed decoder layout
 
@@ -80,8 +80,14 @@ $(LAYOUT): layout/savtx_srcarray.tcl
 	test -s $@ || { cat build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 
 # Committed picture of the array, drawn by KLayout's Python module
-layout-image: $(LAYOUT) layout/plot_srcarray.py
-	$(PYTHON_EXE) layout/plot_srcarray.py $(LAYOUT) doc/srcarray_layout.png
+layout-image: $(LAYOUT) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/srcarray_layout.png 1600 340 3
+
+# The routed decoder, from the last `make flow`
+decoder-image: layout/plot_layout.py
+	test -s build/flow/results/sky130hd/savtx_decoder/base/6_final.gds || { echo "run make flow first"; exit 1; }
+	$(PYTHON_EXE) layout/plot_layout.py build/flow/results/sky130hd/savtx_decoder/base/6_final.gds \
+	    doc/decoder_layout.png 700 700 5
 
 # DECODER
 include rtl/decoder.mk

@@ -89,8 +89,9 @@ on ``signoff/pending``.
      - serious
      - CODE is launched on CLK's falling edge and sampled at DCLK's rise, half a period later.
        The dac bench launches it so.
-     - The dac bench's code sequence. The decoder's input constraints from CLK belong to the
-       flow, which is not built yet (pending).
+     - The dac bench's code sequence; ``flow_setup`` and ``flow_hold``, whose constraints launch
+       CODE 1 ns after CLK's fall and clock the decoder through the delay chain
+       (flow/savtx_decoder.sdc).
    * - 12
      - A start-up figure measured against the current's own final value passes a reference that
        never starts.
@@ -205,3 +206,29 @@ on ``signoff/pending``.
      - minor
      - Every bench was run once at four crossings and met every row.
      - doc/crossings.md (schematic, commit 3a9597b).
+   * - 26
+     - A model fed with unit currents read at one code misses whatever makes a unit's current
+       depend on the code. The side voltage swings by 254 mV, and each unit's output
+       conductance reads 8 to 31 nS at the corners.
+     - minor
+     - The model bench fits one output conductance to every unit's current at every code
+       against the voltage of the side that it drives, and the model solves each side's voltage
+       with it. It reads the unit currents, loads and step from the same transistor run.
+     - ``model`` at every corner with three seeds; ``tests/model.test``.
+   * - 27
+     - The last cell of a row has no column line after it. Tied to CT15 instead of VSSD, it turns
+       on with its neighbour, one code early, in all seven full rows. The model, which decodes
+       as the RTL does, would not show it.
+     - serious
+     - The switch array ties CB of column 15 to VSSD, and row 7 reads RB from VSSD.
+     - ``works_tt`` (the dac bench visits codes 16r - 1 and 16r); the planted fault
+       ``tests/faults/swarray_last_column.patch`` must fail it.
+   * - 28
+     - The decoder's outputs must change after the latches close on CLK's rise and settle 10 ns
+       before its fall, while its own clock is CLK through six delay cells whose delay spans
+       1.8 to 5.4 ns over the corners.
+     - serious
+     - The flow times CODE from CLK's falling edge and the outputs against CLK's edges, with the
+       delay chain as the clock's source latency, early at the fast corner and late at the slow
+       one, and a 5 % derate.
+     - ``flow_setup``, ``flow_hold`` and ``flow_drc``; ``tests/flow.test``.

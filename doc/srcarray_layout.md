@@ -11,7 +11,7 @@ device generator with its own n-tap guard ring, in one n-well that covers the ar
 ![The drawn array](srcarray_layout.png)
 
 The picture shows the wells, diffusion, poly and metals 1 to 3 of the whole array, with the metal 4
-supply plane hidden. `make layout-image` (KLayout, [layout/plot_srcarray.py](../layout/plot_srcarray.py))
+supply plane hidden. `make layout-image` (KLayout, [layout/plot_layout.py](../layout/plot_layout.py))
 drew it from the GDS that `make layout` writes with the script as committed beside this note.
 
 ## Wiring
