@@ -232,3 +232,11 @@ on ``signoff/pending``.
        delay chain as the clock's source latency, early at the fast corner and late at the slow
        one, and a 5 % derate.
      - ``flow_setup``, ``flow_hold`` and ``flow_drc``; ``tests/flow.test``.
+   * - 29
+     - CI on a machine with two cores: the static bench alone is 43 runs of 3.5 to 4 CPU minutes,
+       and a clean clone of commit aa4f6c7 limited to two cores would take about 145 minutes
+       against CI's limit of 120.
+     - serious
+     - None yet (doc/failures/ci-two-cores.md). Tolerances, device bypass and a DC sweep were
+       tried and did not help.
+     - The two-core run of aa4f6c7, stopped after 93 minutes with the dac and 42 static runs done.
