@@ -75,16 +75,5 @@ if {$steps} {
             lappend points [format %.1fn [expr {($fall + $tick * 0.1e-9) * 1e9}]] $level
         }
     }
-    set text "vsample sample 0 pwl("
-    set column [string length $text]
-    foreach {time value} $points {
-        set item "$time $value "
-        if {$column + [string length $item] > 96} {
-            append text "\n+ "
-            set column 2
-        }
-        append text $item
-        incr column [string length $item]
-    }
-    puts "[string trimright $text])"
+    puts [pwl_text vsample sample $points]
 }

@@ -9,6 +9,11 @@ proc pwl_line {name node levels times edge} {
             set level $next
         }
     }
+    return [pwl_text $name $node $points]
+}
+
+# Source line for time-value pairs, wrapped at 96 columns.
+proc pwl_text {name node points} {
     set text "$name $node 0 pwl("
     set column [string length $text]
     foreach {time value} $points {
