@@ -31,23 +31,23 @@ schematics; the loop, refstep and startup benches hold no array. signoff's own t
 analog row "met on the schematic", because part of each netlist is schematic. The datasheet has
 the full table, the mismatch runs, the model and the plots.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Settled error over the code sequence | 0.5 LSB | 0.0072 | 0.0045 | 0.0149 |
-| Settling of the full-scale steps | 40 ns | 4.03 | 4.25 | 4.18 |
-| Power from VDDA and VDDL, sine code | 6 mW (tt) | 3.40 | 3.02 | 3.80 |
-| Full scale at code 127 | 1.2319 to 1.3081 mA | 1.2703 | 1.2667 | 1.2773 |
-| DNL / INL, worst of 40 seeds | 0.5 / 1.0 LSB | | 0.034 / 0.394 | |
-| Full scale, lowest of 40 seeds | 1.2319 mA | | 1.2434 | |
-| Ripple at 1 MHz for 50 mV on VDDA | 2.5 mV | 0.40 | 0.50 | 0.32 |
-| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 80.5 | 76.5 | 86.3 |
-| Reference loop phase margin, worst of -40/27/85 C | 55 deg | 79.1 | 82.5 | 74.5 |
-| Reference step overshoot | 5 % | 0.003 | 0.023 | 0.000 |
-| Start-up to 1 % of VREF/RSET | 20 us | 1.74 | 2.20 | 1.54 |
-| Model INL against transistors, worst of 3 seeds | 0.25 LSB | 0.0041 | 0.0040 | 0.0101 |
-| SFDR at 1.001 MHz on the model, worst of 3 seeds (stretch) | 45 dBc | 54.4 | 52.2 | 56.0 |
-| Decoder mismatches / unknown bits after reset | 0 / 0 | 0 / 0 | | |
-| Decoder setup / hold slack, slow and fast corners, routing violations | 0 ns / 0 ns / 0 | 7.66 / 1.28 / 0 | | |
+| Row | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|
+| Settled error over the code sequence | 0.5 LSB | 0.0072 | 0.0045 | 0.0149 | extracted |
+| Settling of the full-scale steps | 40 ns | 4.03 | 4.25 | 4.18 | extracted |
+| Power from VDDA and VDDL, sine code | 6 mW (tt) | 3.40 | 3.02 | 3.80 | extracted |
+| Full scale at code 127 | 1.2319 to 1.3081 mA | 1.2703 | 1.2667 | 1.2773 | extracted |
+| DNL / INL, worst of 40 seeds | 0.5 / 1.0 LSB | | 0.034 / 0.394 | | extracted |
+| Full scale, lowest of 40 seeds | 1.2319 mA | | 1.2434 | | extracted |
+| Ripple at 1 MHz for 50 mV on VDDA | 2.5 mV | 0.40 | 0.50 | 0.32 | extracted |
+| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 80.5 | 76.5 | 86.3 | extracted |
+| Reference loop phase margin, worst of -40/27/85 C | 55 deg | 79.1 | 82.5 | 74.5 | schematic |
+| Reference step overshoot | 5 % | 0.003 | 0.023 | 0.000 | schematic |
+| Start-up to 1 % of VREF/RSET | 20 us | 1.74 | 2.20 | 1.54 | schematic |
+| Model INL against transistors, worst of 3 seeds | 0.25 LSB | 0.0041 | 0.0040 | 0.0101 | model and extracted |
+| SFDR at 1.001 MHz on the model, worst of 3 seeds (stretch) | 45 dBc | 54.4 | 52.2 | 56.0 | model |
+| Decoder mismatches / unknown bits after reset | 0 / 0 | 0 / 0 | | | RTL |
+| Decoder setup / hold slack, slow and fast corners, routing violations | 0 ns / 0 ns / 0 | 7.66 / 1.28 / 0 | | | routed |
 
 The drawn array alone has no DRC error, matches its schematic, and spreads its unit currents by
 at most 0.83 % (one sigma) against its own limit of 1.5 %. Each of the four planted faults (a
