@@ -9,11 +9,15 @@ source [file join [file dirname [info script]] pwl.tcl]
 
 set steps [expr {[lindex $argv 0] eq "steps"}]
 
-# Every source shares the same corners 2 ns apart. Each corner restarts ngspice's time step from a
-# tenth of the gap to the next one, so closer or extra corners cost more time points than the hold.
+# The code lines are behavioural sources with tanh edges, which set no breakpoints: a PWL corner
+# restarts ngspice's time step from a tenth of the gap to the next corner, which cost about ten
+# time points a code (bench-time-steps.md). The decks cap the step at 1 ns instead. Each edge is
+# centred where the old 2 ns linear edge crossed half-way, so the code column crosses k - 0.5 at
+# the same times and the post scripts' windows are unchanged.
 set slot 8e-9
 set start 8e-9
 set edge 2e-9
+set tau 0.4e-9
 set stop [expr {$start + 127 * $slot}]
 
 # CLOCKED STEPS
@@ -45,15 +49,15 @@ set levels {}
 for {set code 0} {$code < 128} {incr code} {
     lappend levels $code
 }
-puts [pwl_line vcode code $levels [lrange $times 0 126] $edge]
+puts [edge_line bcode code $levels [lrange $times 0 126] $edge $tau 1]
 
 for {set row 1} {$row < 8} {incr row} {
-    set levels [lmap code $codes {expr {($code >> 4) >= $row ? "{vddl}" : 0}}]
-    puts [pwl_line vrt$row rts$row $levels $times $edge]
+    set levels [lmap code $codes {expr {($code >> 4) >= $row}}]
+    puts [edge_line brt$row rts$row $levels $times $edge $tau {{vddl}}]
 }
 for {set column 1} {$column < 16} {incr column} {
-    set levels [lmap code $codes {expr {($code & 15) >= $column ? "{vddl}" : 0}}]
-    puts [pwl_line vct$column cts$column $levels $times $edge]
+    set levels [lmap code $codes {expr {($code & 15) >= $column}}]
+    puts [edge_line bct$column cts$column $levels $times $edge $tau {{vddl}}]
 }
 
 if {$steps} {

@@ -59,9 +59,10 @@ cfiltn outn 0 2p
 .save v(code) v(clk) v(outp) v(outn) i(vsso)
 .include units.inc
 
-* The static bench's tolerances; the sample source forces the time points of the steps.
+* The static bench's tolerances and 1 ns step cap; the sample source forces the time points of the
+* steps.
 .option klu trtol=30 reltol=2e-3
-.tran 10n {steps_stop}
+.tran 10n {steps_stop} 0 1n
 
 .control
 set num_threads=1

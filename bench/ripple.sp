@@ -56,8 +56,10 @@ cfiltn outn 0 2p
 .save v(vdda) v(outp) v(outn)
 * A truncation factor of 14 and a 5 ns TSTEP moved ripple_mv by 0.1 uV and rejection10_db by 0.06 dB
 * (tt, schematic design runs).
+* The post script reads the last microsecond: one period of the 1 MHz tone after 0.5 us in which
+* the start of the tones dies away.
 .option klu trtol=14
-.tran 5n 2.5u
+.tran 5n 1.5u
 
 .control
 set num_threads=1

@@ -21,7 +21,8 @@ vclk clksrc 0 0
 rclk clksrc clk 50
 
 * CODE LINES
-* Each line reaches the core's kit buffers through 100 ohm; codes step every 8 ns with CLK low.
+* Each line reaches the core's kit buffers through 100 ohm; codes step every 8 ns with CLK low,
+* on tanh edges typed out by bench/gen_static_codes.tcl.
 .include $ROOT/bench/static_codes.inc
 rrt1 rts1 rt1 100
 rrt2 rts2 rt2 100
@@ -60,8 +61,11 @@ cfiltn outn 0 2p
 * than 0.001 LSB (tt, schematic design runs). At the row-boundary codes of the slow-hot and
 * fast-cold crossings the loose steps read up to 0.075 LSB of DNL, where trtol=7 and reltol=1e-4
 * read 0.005 (doc/crossings.md); at ss_cold the mismatch seeds moved by 0.005 LSB at most.
+* The code lines set no breakpoints, so the step is capped at 1 ns: about eight time points a
+* code. A 1.5 ns cap moved codes at the row boundaries by up to 0.017 LSB against a DC sweep of the
+* same deck, 1 ns by 0.006 LSB at most (tt, schematic design runs; bench-time-steps.md).
 .option klu trtol=30 reltol=2e-3
-.tran 10n {static_stop}
+.tran 10n {static_stop} 0 1n
 .csparam headroom_at = {static_stop - 1n}
 
 .control

@@ -138,7 +138,8 @@ on ``signoff/pending``.
        reported errors, the run was void and the transient ran twice.
      - serious
      - The headroom figures are measured with ``meas`` inside the control section. The codes are
-       8 ns apart on shared 2 ns edges, so a run takes 2 to 3 minutes.
+       8 ns apart on tanh edges that set no breakpoints, with a 1 ns step cap, so a run takes 2 to
+       3 minutes.
      - ``fullscale`` and ``fullscale_zero`` at every corner and the 40 seeds of ``dnl``, ``inl``
        and ``fullscale_mc``, all in CI.
    * - 18

@@ -47,7 +47,7 @@ test ripple-separate-1 {the two tones are kept apart} -body {
 } -result {1 20.00}
 
 test ripple-short-1 {a record shorter than the window fails} -body {
-    run_ripple [ripple_rows 0.05 0.05 0.002 0.0005 1.5e-6]
+    run_ripple [ripple_rows 0.05 0.05 0.002 0.0005 0.8e-6]
 } -returnCodes error -match glob -result {*shorter*}
 
 test ripple-flat-1 {no ripple on VDDA fails} -body {

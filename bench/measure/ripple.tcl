@@ -5,8 +5,8 @@ source [file join $here wave.tcl]
 package require math::fourier
 
 namespace eval ripple {
-    variable span 2e-6        ;# analysis window, whole periods of both tones
-    variable points 2048
+    variable span 1e-6        ;# analysis window: whole periods of both tones and of the clock
+    variable points 1024
     variable reference 0.05   ;# VDDA amplitude that ripple_mv is quoted for
 }
 

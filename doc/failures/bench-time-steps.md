@@ -45,6 +45,31 @@ We read ngspice's `rusage` counts on scratch copies of the signoff decks at tt (
 - A `.dc` sweep of the code, with cascodes of L = 1 um instead of 0.5 um: gmin and source
   stepping still ran at every point (static-dc-convergence.md).
 - Code lines as smooth behavioural sources without corners: 125 time points for 128 codes, but
-  the codes were not settled (0.72 LSB from the PWL sweep at code 66; 0.29 LSB with gear).
+  the codes were not settled (0.72 LSB from the PWL sweep at code 66; 0.29 LSB with gear). With
+  a 1 ns cap on the step they are (below).
 - `bypass=1`: a third less load time an iteration but half again as many iterations.
 - Looser `abstol`, `vntol` and `chgtol`: no change in time points or iterations.
+
+## Later: tanh code lines and a 1 ns step cap
+For CI on two cores (ci-two-cores.md) the static and model decks' code lines became behavioural
+sources with tanh edges (time constant 0.4 ns), which set no breakpoints, and `.tran` caps the
+step at 1 ns. We compared scratch copies of the tt static deck (schematic design runs) against a
+DC sweep of the same circuit at `reltol=1e-5` (static-dc-convergence.md), code by code:
+
+| Code lines | Step cap | Time points | Iterations | ngspice s | Worst code against DC |
+|---|---|---|---|---|---|
+| PWL, 2 ns edges, 8 ns codes | none | 1279 | 6364 | 150 | 0.0049 LSB |
+| tanh, 8 ns codes | 1 ns | 1029 | 5566 | 123 | 0.0056 LSB |
+| tanh, 8 ns codes | 1.5 ns | 688 | 4951 | 104 | 0.017 LSB (row boundaries) |
+| tanh, 8 ns codes | 2 ns | 518 | 4531 | 103 | 0.019 LSB |
+| tanh, 6 ns codes | 1 ns | 775 | 4810 | 103 | 0.0098 LSB (code 127) |
+| tanh, 6 ns codes, `trtol=7` | 1 ns | 797 | 5135 | 126 | 0.085 LSB (code 48) |
+
+At a row boundary fifteen column lines fall as a row line rises; the finer steps of `trtol=7`
+resolve a 22 LSB output glitch that is still 0.3 LSB from settled 3.5 ns after it, so 6 ns codes
+are too short. We kept 8 ns codes and the 1 ns cap. Through signoff the tt static run takes 2 min
+16 s where it took 2 min 36 s; seeds 1 and 2 at ss_cold read DNL 0.0237 and 0.0269 LSB and INL
+0.167 and 0.393 LSB, where the CI run of commit 041c7f5 read 0.0234, 0.0293, 0.167 and 0.394.
+At ss_cold the operating point (gmin stepping, about 1400 iterations) stays, and a run saves
+about a tenth. `itl1=500` and `.nodeset`s of the bias nodes at typical or slow-cold values did
+not spare the gmin stepping.

@@ -21,6 +21,13 @@ about 4300 kit devices. The model bench adds nine runs of the same staircase.
 - `bypass=1`: 10 % faster, but DNL read 93 LSB at seed 5. Not usable.
 - A `.dc` sweep of the code needs gmin stepping at every point (static-dc-convergence.md).
 - `noopiter` made the operating point slower.
+- Later, on scratch copies of the tt static deck (schematic): `reltol` 5e-3 and 1e-2 left 6252 and
+  6201 of 6364 iterations; `method=gear` took 10 % more time points; `itl4=40` changed nothing, so
+  no time point had failed to converge; `bypass=1` at `reltol=5e-4` still moved codes by 0.2 LSB.
+- A `.dc` sweep in ngspice's default mode: its first point costs thousands of iterations
+  (static-dc-convergence.md).
+- At ss_cold, `itl1=500` and `.nodeset`s of the bias nodes left the operating point's gmin
+  stepping (about 1400 iterations, a fifth of a static run).
 
 ## Fix
 None yet. Every device of the unit cells stays in the static deck, because the drivers and

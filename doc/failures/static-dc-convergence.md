@@ -21,3 +21,21 @@ The static bench is a transient. Each code is held for 8 ns with CLK low, and th
 averaged over 2 ns before the next code's edge, when the output pole (about 0.5 ns) has long
 settled. The transient needs one operating point, and each code change converges in a few time
 steps. Its timing is in bench-time-steps.md.
+
+## Later: the cause was the analysis, not the cascodes
+In HSPICE-compatibility mode (`hs`, part of signoff's `hsa`), ngspice's `.dc` runs the whole
+operating-point search, from junction initial guesses, at every point of a sweep, by design
+(dctrcurv.c); in its default mode it starts each point from the one before and searches only if
+that fails. `hs` alone reproduces the gmin stepping on the two-stack deck above; `ltpsa` and `kia`
+do not. Setting `ngbehavior` back in the control section and sourcing an empty command file, so
+that ngspice reads its compatibility flags again after the netlist, brings the point-to-point
+sweep back.
+
+On the whole DAC (tt, schematic, scratch decks) a DC sweep then still cost more than the
+transient: behavioural code lines that read the code node (B sources, or XSPICE `pwl` blocks
+through VCVSs) made the first point of the `.dc` need source stepping (7146 iterations at
+`reltol=1e-5`), where `.op` of the same deck took 96; `itl1=500` brought the first point to 202
+iterations but the later points from 29 to 237 iterations each. We left the DC sweep. It serves as
+the reference for the transient's accuracy: at `reltol=1e-5` it agrees with the transient within
+0.005 LSB at every code, and reads DNL 0.00003 and INL 0.0002 LSB at tt where the transient reads
+0.001 and 0.003 (bench-time-steps.md).
