@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 LEAF_CELLS := savtx_opamp savtx_refdev savtx_manifold_row savtx_swbias savtx_unit_sw
 NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 TYPED := spice/savtx_srcarray.spice spice/savtx_swarray.spice bench/srcarray_drains.inc \
-	bench/static_codes.inc bench/model_codes.inc bench/dac_codes.inc
+	bench/static_codes.inc bench/model_codes.inc bench/dac_codes.inc bench/core_nodeset.inc
 LAYOUT := build/layout/savtx_srcarray.gds
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -68,6 +68,9 @@ bench/model_codes.inc: bench/gen_static_codes.tcl bench/pwl.tcl
 	tclsh $< steps > $@.tmp && mv $@.tmp $@
 
 bench/dac_codes.inc: bench/gen_dac_codes.tcl bench/pwl.tcl
+	tclsh $< > $@.tmp && mv $@.tmp $@
+
+bench/core_nodeset.inc: bench/gen_core_nodeset.tcl
 	tclsh $< > $@.tmp && mv $@.tmp $@
 
 # DRAWN SOURCE ARRAY

@@ -51,6 +51,7 @@ adecoderout [dec_ct15 dec_ct14 dec_ct13 dec_ct12 dec_ct11 dec_ct10 dec_ct9 dec_c
 
 xcore vdda 0 vddl vccd 0 vsso clk rt1 rt2 rt3 rt4 rt5 rt6 rt7 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8
 + ct9 ct10 ct11 ct12 ct13 ct14 ct15 dclk vref rset outp outn savtx_core
+.include $ROOT/bench/core_nodeset.inc
 
 * FILTER INPUT
 cfiltp outp 0 2p

@@ -69,14 +69,16 @@ if {$steps} {
     }
     puts [pwl_line vclk clksrc $clock_levels $clock_times $clock_edge]
 
-    # Each corner of this unconnected source is a forced time point: every 0.1 ns for 10 ns after
-    # each falling edge, so the steps are resolved under the staircase's loose tolerances.
+    # Each corner of this unconnected source is a forced time point: every 0.25 ns for 5 ns after
+    # each falling edge, so the steps are resolved under the staircase's loose tolerances. Each
+    # corner restarts the step at a tenth of the gap, so about four time points fall in each gap;
+    # corners every 0.1 ns for 10 ns had cost about 800 time points, half of the run.
     set points {0 0}
     set level 0
     foreach fall [list [expr {$first_rise + $period / 2}] [expr {$first_rise + 3 * $period / 2}]] {
-        for {set tick 0} {$tick <= 100} {incr tick} {
+        for {set tick 0} {$tick <= 20} {incr tick} {
             set level [expr {1 - $level}]
-            lappend points [format %.1fn [expr {($fall + $tick * 0.1e-9) * 1e9}]] $level
+            lappend points [format %.2fn [expr {($fall + $tick * 0.25e-9) * 1e9}]] $level
         }
     }
     puts [pwl_text vsample sample $points]

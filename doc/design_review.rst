@@ -238,6 +238,9 @@ on ``signoff/pending``.
        and a clean clone of commit aa4f6c7 limited to two cores would take about 145 minutes
        against CI's limit of 120.
      - serious
-     - None yet (doc/failures/ci-two-cores.md). Tolerances, device bypass and a DC sweep were
-       tried and did not help.
-     - The two-core run of aa4f6c7, stopped after 93 minutes with the dac and 42 static runs done.
+     - Less work per run, every device kept (doc/failures/ci-two-cores.md): breakpoint-free tanh
+       code lines with a 1 ns step cap in the static and model decks, starting values for the
+       operating point (bench/core_nodeset.inc), fewer forced points in the model bench and a
+       1.5 us ripple run. Tolerances, device bypass and a DC sweep did not help.
+     - The two-core run of aa4f6c7, stopped after 93 minutes, and the
+       two-core run of e52a65e, stopped after 60 minutes on the way to about 115.

@@ -70,6 +70,16 @@ resolve a 22 LSB output glitch that is still 0.3 LSB from settled 3.5 ns after i
 are too short. We kept 8 ns codes and the 1 ns cap. Through signoff the tt static run takes 2 min
 16 s where it took 2 min 36 s; seeds 1 and 2 at ss_cold read DNL 0.0237 and 0.0269 LSB and INL
 0.167 and 0.393 LSB, where the CI run of commit 041c7f5 read 0.0234, 0.0293, 0.167 and 0.394.
-At ss_cold the operating point (gmin stepping, about 1400 iterations) stays, and a run saves
-about a tenth. `itl1=500` and `.nodeset`s of the bias nodes at typical or slow-cold values did
-not spare the gmin stepping.
+At ss_cold the operating point (gmin stepping, about 1400 iterations) stayed, and a run saved
+about a tenth; bench/reference_nodeset.inc then spared the gmin stepping (ci-two-cores.md).
+
+The ripple bench now runs 1.5 us and reads the last microsecond, one period of the 1 MHz tone:
+at tt (signoff sim, schematic array) it read 0.4028 mV and 80.65 dB, where the 2.5 us run with
+a 2 us window read 0.3997 mV and 80.5 dB in the CI run of commit 041c7f5.
+
+The model bench forced a time point every 0.1 ns for 10 ns after each of its two clocked steps.
+Each forced point restarts the step at a tenth of the gap, so they cost about 800 of its 2027 time
+points. Every 0.25 ns for 5 ns leaves 1349 time points; at tt, seeds 1 and 2 read tau 0.4921 and
+0.4945 ns and delay 0.6335 and 0.6522 ns, where the finer points read 0.4954 to 0.4985 ns and
+0.6237 to 0.6461 ns, and the same inl_agree_lsb and sfdr_dbc to 0.001 (signoff sim, schematic
+array).

@@ -26,11 +26,36 @@ about 4300 kit devices. The model bench adds nine runs of the same staircase.
   no time point had failed to converge; `bypass=1` at `reltol=5e-4` still moved codes by 0.2 LSB.
 - A `.dc` sweep in ngspice's default mode: its first point costs thousands of iterations
   (static-dc-convergence.md).
-- At ss_cold, `itl1=500` and `.nodeset`s of the bias nodes left the operating point's gmin
-  stepping (about 1400 iterations, a fifth of a static run).
+- At ss_cold, `itl1=500` and `.nodeset`s of the bias lines alone (VBPREF, VBN, VSWH, the row
+  lines) left the operating point's gmin stepping (about 1400 iterations of the whole DAC). The
+  reference alone shows the same at ss_cold (1292 iterations) and ff_hot (713), and 76 at tt.
+  Source stepping in place of gmin stepping was faster but found a dead reference (RSET at
+  0.25 mV) with 10 steps. `.nodeset`s on every node of the reference spared it at ss_cold
+  nominal (149 iterations for the operating point and the first 7 ns, where it took 1471) but not
+  at seed 1. There a nodeset of every node of the whole DAC gave 9 iterations; reference, manifold
+  and switch bias alone still stepped; adding either the 127 source-cascode midpoints or the 127
+  switch sources S0 to S126 gave 33. bench/core_nodeset.inc (typed out by
+  bench/gen_core_nodeset.tcl) sets the reference, the outputs and S0 to S126, each linear in the
+  supply through its tt and ss_cold values: 34 iterations at ss_cold seed 1 and 31 at tt. Seeds 1
+  and 2 of the static bench at ss_cold then ran 143 and 139 s, where they took 200 and 165 s, and
+  read the same DNL, INL and full scale to 0.0001 LSB and 0.000003 mA (both pairs ran beside the
+  two-core CI run of e52a65e). At ff_hot another block
+  still needs gmin stepping (about 700 iterations), even from the exact operating point of the
+  reference and S0 to S126.
 
 ## Fix
-None yet. Every device of the unit cells stays in the static deck, because the drivers and
-latches are part of the IP and no ideal source may stand in for them. What is left is the number
-of time points per code (about ten, set by the two corners of each line edge) and the work per
-point.
+Every device of the unit cells stays in the static deck, because the drivers and latches are part
+of the IP and no ideal source may stand in for them. The work per run went down instead:
+- The static and model staircases drive the code lines from tanh sources that set no
+  breakpoints, with the step capped at 1 ns (bench-time-steps.md): about 8 time points a code
+  where the PWL corners cost 10.
+- bench/core_nodeset.inc spares the gmin stepping of the operating point at tt and ss_cold in the
+  static, model and dac benches.
+- The model bench forces time points every 0.25 ns for 5 ns after its clocked steps instead of
+  every 0.1 ns for 10 ns.
+- The ripple bench runs 1.5 us and reads one microsecond.
+
+A two-core clean-clone run of commit e52a65e, which had the first and last of these, had finished
+the three dac runs and 31 of the 43 static runs (174 s each on average) after 60 minutes, on the
+way to about 115 minutes; we stopped it there to add the other two.
+A two-core clean-clone run of the commit that adds the rest is the check of this fix.
