@@ -21,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 3400000)}' /proc/meminfo); \
 	echo $$(( memory < cores ? (memory > 0 ? memory : 1) : cores )))
 
-.PHONY: all netlists typed schematic-images layout layout-image decoder-image demo static test unit signoff clean
+.PHONY: all netlists typed schematic-images layout antenna layout-image decoder-image demo static test unit signoff clean
 
 all: netlists typed decoder layout
 
@@ -85,6 +85,17 @@ $(LAYOUT): layout/savtx_srcarray.tcl
 	    || { cat build/layout/magic.log; exit 1; }
 	test -s $@ || { cat build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 
+# Antenna ratios of the drawn array: signoff's DRC leaves antennas out, so Magic's antennacheck
+# runs with the kit's rules. A log without the count fails.
+antenna: $(LAYOUT) layout/antenna.tcl
+	cd build/layout && ANTENNA_GDS=savtx_srcarray.gds ANTENNA_TOP=savtx_srcarray \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/antenna.tcl < /dev/null \
+	    > antenna.log 2>&1 || { cat antenna.log; exit 1; }
+	count=$$(sed -n 's/^antenna_violations = \([0-9][0-9]*\)$$/\1/p' build/layout/antenna.log); \
+	test -n "$$count" || { cat build/layout/antenna.log; echo "antennacheck printed no count"; exit 1; }; \
+	echo "antenna_violations = $$count"; \
+	test "$$count" -eq 0 || { echo "areas in build/layout/savtx_srcarray.antenna.txt"; exit 1; }
+
 # Committed picture of the array, drawn by KLayout's Python module
 layout-image: $(LAYOUT) layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/srcarray_layout.png 1600 340 3
@@ -112,7 +123,7 @@ static: all
 unit:
 	tclsh tests/all.tcl
 
-test: all unit
+test: all unit antenna
 	$(MAKE) -B typed
 	git diff --exit-code -- $(TYPED)
 	status=0; \

@@ -244,3 +244,12 @@ on ``signoff/pending``.
        1.5 us ripple run. Tolerances, device bypass and a DC sweep did not help.
      - The two-core run of aa4f6c7, stopped after 93 minutes, and the
        two-core run of e52a65e, stopped after 60 minutes on the way to about 115.
+   * - 30
+     - The drawn array's row lines run 391 um on metal 2, each VBP into 16 source gates and each
+       VBC into 16 cascode gates. signoff's DRC leaves antenna ratios out, and a line that charges
+       in etching could stress those gates unnoticed.
+     - serious
+     - Magic's antennacheck with the kit's ratios runs on the array in ``make test`` and fails
+       on any violation or on a log without a count (layout/antenna.tcl).
+     - ``make antenna`` and ``tests/antenna.test``, where a gate on 1.5 mm of metal 1 is flagged
+       and the same gate on 5 um passes.

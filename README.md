@@ -86,13 +86,14 @@ during design in [doc/failures](doc/failures).
 
 ```
 make          # netlists from xschem, typed-out arrays and stimuli, the Verilated decoder, the array's GDS
-make test     # the measurement tests, then signoff run on every configuration in signoff/
+make test     # the measurement tests, the array's antenna ratios, then signoff on every configuration
 ```
 
 `make test` is what CI runs (`bash .ci/run`, which also installs the Debian packages that it
 needs). Only a configuration whose last line is SIGNOFF PASS is signed off. Other targets while
 designing: `make demo` (the whole DAC at tt), `make static CORNER=tt` (one static sweep without
-mismatch), `make flow` (the decoder through the OpenROAD flow), `make schematic-images`,
+mismatch), `make flow` (the decoder through the OpenROAD flow), `make antenna` (Magic's antenna
+ratios on the drawn array, also part of `make test`), `make schematic-images`,
 `make layout-image`, `make decoder-image` and `make datasheet-plots LABEL="CI run of ..."` (the
 committed pictures; gnuplot and ImageMagick).
 
@@ -117,8 +118,9 @@ holds no row now. SIGNOFF OPEN would mean that every failing item is on that lis
 sign-off, these stay open:
 
 - CI takes about 145 minutes on a two-core machine, over its limit of 120.
-- Antenna and density rules were not run on the drawn array, and the wiring from the manifold to
-  the array and from the array to the switch array is neither drawn nor estimated.
+- Density rules were not run on the drawn array (they apply to a finished tile), and the wiring
+  from the manifold to the array and from the array to the switch array is neither drawn nor
+  estimated.
 - The corner crossings were last run on the schematic of commit 3a9597b
   ([doc/crossings.md](doc/crossings.md)), before the drawn array and the model.
 - The hold margin at the latches moves with the simulator's time step; its lowest CI figure is

@@ -109,11 +109,22 @@ The planted layout fault [tests/faults/srcarray_sdum_tied.patch](../tests/faults
 draws site (7, 15) as a tied-off dummy, which LVS must refuse. It does: VDDA and SDUM come out
 shorted.
 
+## Antenna ratios
+
+signoff's DRC leaves antennas out, so `make antenna` (part of `make test`) runs Magic's
+antennacheck on the GDS with the kit's ratios from sky130A.tech
+([layout/antenna.tcl](../layout/antenna.tcl)) and fails on any violation or on a log without a
+count. It sees only the wiring inside the array, so the row lines and drain tracks must be checked
+again once the level above extends them. [tests/antenna.test](../tests/antenna.test) draws one
+nfet whose gate sits on 1.5 mm of metal 1, which the check must flag, and the same gate on 5 um,
+which it must pass.
+
 ## Not done
 
 - The array is 5.8 times as wide as it is tall, because each source lays its four 4 um fingers
   side by side. Turning the site by 90 degrees would make it nearly square but needs a fourth
   routing layer under the supply plane.
-- Antenna rules are not run, and density rules run only on finished tiles.
+- Density rules are not run, because they apply to a finished tile and the array's metal fill is
+  left to the level that places it.
 - The wiring from the manifold rows to the left edge and from the bottom edge to the switch array
   is not drawn, so it is neither estimated nor extracted.
