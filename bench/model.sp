@@ -49,7 +49,9 @@ rct15 cts15 ct15 100
 
 xcore vdda 0 vddl vccd 0 vsso clk rt1 rt2 rt3 rt4 rt5 rt6 rt7 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8
 + ct9 ct10 ct11 ct12 ct13 ct14 ct15 dclk vref rset outp outn savtx_core
-.include $ROOT/bench/core_nodeset.inc
+* No starting values for the operating point here. From bench/core_nodeset.inc the operating point
+* of tt seed 2 ends about 0.1 mV off at RSET, within the 2e-3 tolerance, and the reference then
+* drifts through the first microsecond of the staircase, which doubles the fitted G.
 
 * FILTER INPUT
 cfiltp outp 0 2p

@@ -253,3 +253,14 @@ on ``signoff/pending``.
        on any violation or on a log without a count (layout/antenna.tcl).
      - ``make antenna`` and ``tests/antenna.test``, where a gate on 1.5 mm of metal 1 is flagged
        and the same gate on 5 um passes.
+   * - 31
+     - An operating point that meets the deck's 2e-3 tolerance can still leave the reference loop
+       settling through the first microsecond of a staircase. The model bench then fits that drift
+       as output conductance (27.1 nS at tt seed 2 against 14.1 and 13.6 nS at seeds 1 and 3).
+     - minor
+     - The model bench runs without the starting values of bench/core_nodeset.inc and steps gmin
+       to its operating point (doc/failures/model-operating-point-drift.md). The static bench
+       keeps them, and the same drift moved the model deck's transistor INL by 0.0034 LSB at tt
+       seed 2.
+     - The ``model`` row at every corner, and model design runs at tt, ss_cold and ff_hot, seeds 1
+       to 3.

@@ -50,7 +50,7 @@ of the IP and no ideal source may stand in for them. The work per run went down 
   breakpoints, with the step capped at 1 ns (bench-time-steps.md): about 8 time points a code
   where the PWL corners cost 10.
 - bench/core_nodeset.inc spares the gmin stepping of the operating point at tt and ss_cold in the
-  static, model and dac benches.
+  static and dac benches. The model bench runs without it (model-operating-point-drift.md).
 - The model bench forces time points every 0.25 ns for 5 ns after its clocked steps instead of
   every 0.1 ns for 10 ns.
 - The ripple bench runs 1.5 us and reads one microsecond.
