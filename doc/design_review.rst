@@ -242,8 +242,8 @@ on ``signoff/pending``.
        code lines with a 1 ns step cap in the static and model decks, starting values for the
        operating point (bench/core_nodeset.inc), fewer forced points in the model bench and a
        1.5 us ripple run. Tolerances, device bypass and a DC sweep did not help.
-     - The two-core run of aa4f6c7, stopped after 93 minutes, and the
-       two-core run of e52a65e, stopped after 60 minutes on the way to about 115.
+     - Two-core clean-clone CI runs: aa4f6c7 stopped after 93 minutes, e52a65e stopped after 60
+       minutes on the way to about 115, 59c42fa passed in 98 minutes and bd96a3b in 97.
    * - 30
      - The drawn array's row lines run 391 um on metal 2, each VBP into 16 source gates and each
        VBC into 16 cascode gates. signoff's DRC leaves antenna ratios out, and a line that charges

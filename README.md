@@ -24,12 +24,12 @@ CODE[6:0] --> savtx_decoder (SystemVerilog, registers on DCLK)
 
 ## Results
 
-Figures from the CI run of commit aa4f6c7 (`bash .ci/run` on a clean clone), which ended SIGNOFF
-PASS for signoff/savtx.toml and signoff/savtx_array.toml. The dac, static, ripple and model
-benches simulate the source array as Magic extracts it and the other blocks from their
-schematics; the loop, refstep and startup benches hold no array. signoff's own table labels every
-analog row "met on the schematic", because part of each netlist is schematic. The datasheet has
-the full table, the mismatch runs, the model and the plots.
+Figures from the CI run of commit bd96a3b (`bash .ci/run` on a clean clone with two cores),
+which ended SIGNOFF PASS for signoff/savtx.toml and signoff/savtx_array.toml. The dac, static,
+ripple and model benches simulate the source array as Magic extracts it and the other blocks from
+their schematics. The loop, refstep and startup benches hold no array. signoff's own table
+labels every analog row "met on the schematic", because part of each netlist is schematic. The
+datasheet has the full table, the mismatch runs, the model and the plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
@@ -37,29 +37,28 @@ the full table, the mismatch runs, the model and the plots.
 | Settling of the full-scale steps | 40 ns | 4.03 | 4.25 | 4.18 | extracted |
 | Power from VDDA and VDDL, sine code | 6 mW (tt) | 3.40 | 3.02 | 3.80 | extracted |
 | Full scale at code 127 | 1.2319 to 1.3081 mA | 1.2703 | 1.2667 | 1.2773 | extracted |
-| DNL / INL, worst of 40 seeds | 0.5 / 1.0 LSB | | 0.034 / 0.394 | | extracted |
+| DNL / INL, worst of 40 seeds | 0.5 / 1.0 LSB | | 0.034 / 0.393 | | extracted |
 | Full scale, lowest of 40 seeds | 1.2319 mA | | 1.2434 | | extracted |
-| Ripple at 1 MHz for 50 mV on VDDA | 2.5 mV | 0.40 | 0.50 | 0.32 | extracted |
-| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 80.5 | 76.5 | 86.3 | extracted |
+| Ripple at 1 MHz for 50 mV on VDDA | 2.5 mV | 0.40 | 0.51 | 0.32 | extracted |
+| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 80.6 | 76.3 | 86.5 | extracted |
 | Reference loop phase margin, worst of -40/27/85 C | 55 deg | 79.1 | 82.5 | 74.5 | schematic |
 | Reference step overshoot | 5 % | 0.003 | 0.023 | 0.000 | schematic |
 | Start-up to 1 % of VREF/RSET | 20 us | 1.74 | 2.20 | 1.54 | schematic |
-| Model INL against transistors, worst of 3 seeds | 0.25 LSB | 0.0041 | 0.0040 | 0.0101 | model and extracted |
+| Model INL against transistors, worst of 3 seeds | 0.25 LSB | 0.0037 | 0.0031 | 0.0080 | model and extracted |
 | SFDR at 1.001 MHz on the model, worst of 3 seeds (stretch) | 45 dBc | 54.4 | 52.2 | 56.0 | model |
 | Decoder mismatches / unknown bits after reset | 0 / 0 | 0 / 0 | | | RTL |
 | Decoder setup / hold slack, slow and fast corners, routing violations | 0 ns / 0 ns / 0 | 7.66 / 1.28 / 0 | | | routed |
 
-The drawn array alone has no DRC error, matches its schematic, and spreads its unit currents by
-at most 0.83 % (one sigma) against its own limit of 1.5 %. Each of the four planted faults (a
-decoder column swap, a Miller capacitor left at one unit, the last column's CB tied to CT15, and
-a source site drawn as a tied dummy) is caught.
+The drawn array alone has no DRC error, no antenna violation, matches its schematic, and spreads
+its unit currents by at most 0.83 % (one sigma) against its own limit of 1.5 %. Each of the four
+planted faults (a decoder column swap, a Miller capacitor left at one unit, the last column's CB
+tied to CT15, and a source site drawn as a tied dummy) is caught.
 
-That CI run took 76 minutes on six cores with four parallel jobs (JOBS=4, because a second run
-shared the machine), 66 of them for the rows. A whole-DAC transient holds about 2.9 GB, so
-`make test` limits signoff's jobs by free memory as well as cores. On two cores CI does not fit
-its limit of 120 minutes: a clean clone of the same commit limited to two cores had finished the
-dac runs and 42 of the 43 static runs after 93 minutes, and would have needed about 145
-([doc/failures/ci-two-cores.md](doc/failures/ci-two-cores.md)).
+That CI run took 97 minutes under `taskset -c 6,7`, so that `make test` gave signoff two jobs,
+against CI's limit of 120. The run of the commit before it, which differs only in the model
+bench's starting values, took 98 minutes the same way. A whole-DAC transient holds about 2.9 GB,
+so `make test` limits signoff's jobs by free memory as well as cores. The benches were made to fit
+two cores with every device kept ([doc/failures/ci-two-cores.md](doc/failures/ci-two-cores.md)).
 
 ## Blocks
 
@@ -117,11 +116,14 @@ Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow s
 holds no row now. SIGNOFF OPEN would mean that every failing item is on that list. Outside the
 sign-off, these stay open:
 
-- CI takes about 145 minutes on a two-core machine, over its limit of 120.
 - Density rules were not run on the drawn array (they apply to a finished tile), and the wiring
   from the manifold to the array and from the array to the switch array is neither drawn nor
   estimated.
 - The corner crossings were last run on the schematic of commit 3a9597b
   ([doc/crossings.md](doc/crossings.md)), before the drawn array and the model.
+- The static and dac benches start from typed-out operating-point values. At tt seed 2 these left
+  the reference drifting within the simulator's tolerance and moved the model deck's transistor
+  INL by 0.0034 LSB, so the static figures may carry an error of that order
+  ([doc/failures/model-operating-point-drift.md](doc/failures/model-operating-point-drift.md)).
 - The hold margin at the latches moves with the simulator's time step; its lowest CI figure is
   1.68 ns at ff_hot, against the 1 ns of the timing plan.

@@ -44,8 +44,8 @@ The corners of the tables below are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C
 
 ## Performance
 
-Every figure below comes from the CI run of commit aa4f6c7 (`bash .ci/run` on a clean clone),
-which ended SIGNOFF PASS for both configurations. The dac, static, ripple and model benches
+Every figure below comes from the CI run of commit bd96a3b (`bash .ci/run` on a clean clone with
+two cores), which ended SIGNOFF PASS for both configurations. The dac, static, ripple and model benches
 simulate the source array as Magic extracts it (capacitance only) and every other block from its
 schematic; they are marked "extracted". The loop, refstep and startup benches hold no array and
 are marked "schematic". Rows marked "printed" are figures that the benches print beside the rows.
@@ -55,19 +55,19 @@ are marked "schematic". Rows marked "printed" are figures that the benches print
 | Resolution | | 7 bits | | | |
 | Full scale at code 127 | 1.2319 to 1.3081 mA | 1.2703 | 1.2667 | 1.2773 | extracted |
 | Full scale at code 0, sign reversed | 1.2319 to 1.3081 mA | 1.2704 | 1.2668 | 1.2775 | extracted |
-| DNL, no mismatch (printed) | | 0.0017 LSB | 0.0019 LSB | 0.0028 LSB | extracted |
-| INL, no mismatch (printed) | | 0.0037 LSB | 0.0032 LSB | 0.0070 LSB | extracted |
+| DNL, no mismatch (printed) | | 0.0010 LSB | 0.0007 LSB | 0.0028 LSB | extracted |
+| INL, no mismatch (printed) | | 0.0032 LSB | 0.0024 LSB | 0.0073 LSB | extracted |
 | Settled error over the code sequence | 0.5 LSB | 0.0072 | 0.0045 | 0.0149 | extracted |
 | Settling of the 0 to 127 and 127 to 0 steps to 0.5 LSB | 40 ns | 4.03 | 4.25 | 4.18 | extracted |
 | Power from VDDA and VDDL, full-scale sine code | 6 mW at tt | 3.40 | 3.02 | 3.80 | extracted |
 | Power from VCCD (printed) | | 0.015 mW | 0.012 mW | 0.020 mW | extracted |
 | Hold margin at the latches (printed) | 1 ns in the timing plan | 2.31 ns | 3.60 ns | 1.68 ns | extracted |
-| Output ripple for 50 mV of 1 MHz on VDDA | 2.5 mV | 0.40 | 0.50 | 0.32 | extracted |
-| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 80.5 | 76.5 | 86.3 | extracted |
+| Output ripple for 50 mV of 1 MHz on VDDA | 2.5 mV | 0.40 | 0.51 | 0.32 | extracted |
+| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 80.6 | 76.3 | 86.5 | extracted |
 | Reference loop phase margin at -40/27/85 C | 55 deg | 79.1/80.3/81.0 | 82.5/83.4/83.8 | 74.5/76.2/78.1 | schematic |
 | Reference step overshoot, worst of -40/27/85 C | 5 % | 0.003 | 0.023 | 0.000 | schematic |
 | Start-up to 1 % of VREF/RSET, worst of -40/27/85 C and two ramps | 20 us | 1.74 | 2.20 | 1.54 | schematic |
-| Model INL against transistor INL, worst of 3 seeds | 0.25 LSB | 0.0041 | 0.0040 | 0.0101 | model and extracted |
+| Model INL against transistor INL, worst of 3 seeds | 0.25 LSB | 0.0037 | 0.0031 | 0.0080 | model and extracted |
 | SFDR at 1.001 MHz, 20 MS/s, worst of 3 seeds (stretch) | 45 dBc | 54.4 | 52.2 | 56.0 | model |
 
 Mismatch, 40 fixed seeds at ss_cold (extracted array):
@@ -75,13 +75,14 @@ Mismatch, 40 fixed seeds at ss_cold (extracted array):
 | Parameter | Limit | Worst | Range |
 |---|---|---|---|
 | DNL | 0.5 LSB | 0.034 (seed 13) | 0.019 to 0.034 |
-| INL | 1.0 LSB | 0.394 (seed 2) | 0.076 to 0.394 |
+| INL | 1.0 LSB | 0.393 (seed 2) | 0.076 to 0.393 |
 | Full scale | 1.2319 to 1.3081 mA | 1.2434 (seed 34) | 1.2434 to 1.2828 |
 
 The drawn source array alone (signoff/savtx_array.toml, same run) has no DRC error and matches
 its schematic in LVS. The one-sigma spread of its 127 unit currents is at most 0.83 % in three
-seeds at each corner, against its own limit of 1.5 %. It measures 391 by 67 um. Antenna and
-density rules were not run on it.
+seeds at each corner, against its own limit of 1.5 %. It measures 391 by 67 um. Magic's antenna
+check with the kit's ratios finds no violation in it (`make antenna`, same run). Density rules
+were not run, because they apply to a finished tile.
 
 ## Plots
 
@@ -121,15 +122,17 @@ and seed that signoff gives it: the static staircase of all 128 codes with CLK h
 |---|---|---|
 | I_k, 127 values | both switch currents of cell k at code 127, where every unit drives OUTP | sum 1.2785 mA |
 | V_read | OUTP at code 127 | |
-| G | least-squares slope of every unit's current over every code against its side's voltage | 12.5 nS |
+| G | least-squares slope of every unit's current over every code against its side's voltage | 14.1 nS |
 | R (each side) | side voltage over the current of its switches, OUTP at code 127 and OUTN at code 0 | |
-| tau, delay | the last crossings of 50 % and 10 % of the remaining step, averaged over both steps | 0.50 ns, 0.66 ns |
+| tau, delay | the last crossings of 50 % and 10 % of the remaining step, averaged over both steps | 0.49 ns, 0.63 ns |
 
 It then runs the model under Icarus over the 128 codes and over 4096 samples of a 205-cycle tone
 (1.0010 MHz at 20 MS/s), and compares the model's end-point INL with the staircase's at every
-code. Over the nine runs of the CI run the largest difference was 0.0101 LSB (ff_hot, seed 2).
-G reads 8.0 to 8.5 nS at ss_cold and 29.8 to 31.1 nS at ff_hot, tau 0.45 to 0.52 ns, and the
-delay 0.46 ns (ff_hot) to 1.11 ns (ss_cold). The SFDR is that of the period means of the model's
+code. Over the nine runs of the CI run the largest difference was 0.0080 LSB (ff_hot, seed 2).
+G reads 13.5 to 14.1 nS at tt, 10.3 to 10.9 nS at ss_cold and 27.3 to 28.1 nS at ff_hot, tau
+0.45 to 0.52 ns, and the delay 0.44 ns (ff_hot) to 1.10 ns (ss_cold). G stands for every change of a unit's current that follows the code, and over the whole swing it
+is a few nA, so a slow drift of the reference after the operating point reads as conductance
+(failures/model-operating-point-drift.md). The SFDR is that of the period means of the model's
 output, so it holds the static mismatch and the output conductance but none of the glitch energy
 of the switches.
 
@@ -139,7 +142,7 @@ rtl/savtx_decoder.sv goes through the stock OpenROAD flow on sky130_fd_sc_hd (fl
 `make flow`) at 50 ns. The flow repairs the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C)
 Liberty corners with a 5 % derate. CODE is constrained from CLK's falling edge and the outputs
 against CLK's edges, with the six delay cells as DCLK's source latency (flow/savtx_decoder.sdc).
-In the CI run of aa4f6c7 the worst setup slack was 7.66 ns (slow corner), the worst hold slack
+In the CI run of bd96a3b the worst setup slack was 7.66 ns (slow corner), the worst hold slack
 1.28 ns (fast corner), and detailed routing left no violation. The block holds 120 cells, taps
 and buffers included, in a core of about 47 by 47 um.
 
@@ -150,9 +153,7 @@ finds no unknown output bit after reset from an unknown state; both read 0 in th
 
 ## Open items
 
-- CI needs about 145 minutes on a machine with two cores, over its limit of 120
-  (failures/ci-two-cores.md).
-- Antenna and density rules were not run on the source array. The wiring from the manifold to
+- Density rules were not run on the source array. The wiring from the manifold to
   the array and from the array to the switch array is neither drawn nor estimated.
 - The corner crossings were run outside CI on the schematic of commit 3a9597b (doc/crossings.md),
   before the drawn array and the model.

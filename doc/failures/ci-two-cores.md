@@ -58,4 +58,8 @@ of the IP and no ideal source may stand in for them. The work per run went down 
 A two-core clean-clone run of commit e52a65e, which had the first and last of these, had finished
 the three dac runs and 31 of the 43 static runs (174 s each on average) after 60 minutes, on the
 way to about 115 minutes; we stopped it there to add the other two.
-A two-core clean-clone run of the commit that adds the rest is the check of this fix.
+A two-core clean-clone run of commit 59c42fa, which had all four and the antenna check of the
+array, took 98 minutes and ended SIGNOFF PASS for both configurations. Of that, signoff's spec
+group took 86 minutes and the planted faults 7.5. The two-core run of commit bd96a3b, whose model
+bench steps gmin again (model-operating-point-drift.md), took 97 minutes and also ended SIGNOFF
+PASS for both.
