@@ -153,8 +153,11 @@ finds no unknown output bit after reset from an unknown state; both read 0 in th
 
 ## Open items
 
-- Density rules were not run on the source array. The wiring from the manifold to
-  the array and from the array to the switch array is neither drawn nor estimated.
+- Density rules were not run on the source array. The wiring from the manifold to the array and
+  from the array to the switch array is neither drawn nor estimated.
+- The static and dac benches start from typed-out operating-point values, which at tt seed 2 moved
+  the model deck's transistor INL by 0.0034 LSB (failures/model-operating-point-drift.md). The
+  static figures above may carry an error of that order.
 - The corner crossings were run outside CI on the schematic of commit 3a9597b (doc/crossings.md),
   before the drawn array and the model.
 - The hold margin moves with the simulator's time step (1.51 to 2.61 ns at tt over three decks);
