@@ -2,7 +2,8 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+set magicrc [file join $::env(PDK_ROOT) $pdk libs.tech magic sky130A.magicrc]
 
 # Draws the test gate with a metal 1 line of the given length and returns what layout/antenna.tcl
 # prints for it.

@@ -9,8 +9,8 @@ conductance.
 
 ## Cause
 The operating point is only as good as the 2e-3 tolerance of the deck. Started from
-bench/core_nodeset.inc, the operating point of tt seed 2 left RSET about 0.1 mV off, and the
-reference loop settled through the first microsecond of the staircase (0.40100, 0.40110 and
+bench/core_nodeset.inc, the operating point of tt seed 2 left the reference loop off balance, and
+RSET moved by 0.11 mV through the first microsecond of the staircase (0.40100, 0.40110 and
 0.40100 V at 0, 300 and 1000 ns). Without the starting values the same seed steps gmin to an
 operating point from which RSET stays within 0.1 uV over the whole staircase. We read this from
 scratch copies of the model deck with the reference voltages saved, at tt seeds 1 and 2.
@@ -30,6 +30,6 @@ runs sharing the machine. At ff_hot the runs stepped gmin before too, and read t
 
 The static and dac benches keep the starting values, since their two-core time depends on them.
 The same drift moved the transistors' INL at tt seed 2 by 0.0034 LSB (0.3079 with the starting
-values, 0.3114 without), so the static figures may carry an error of that order. Seeds 1 and 2 of the
-static bench at ss_cold read the same DNL, INL and full scale with and without them, to 0.0001
-LSB and 0.000003 mA.
+values, 0.3114 without), so the static figures may carry an error of that order. Seeds 1 and 2 of
+the static bench at ss_cold read the same DNL, INL and full scale with and without them, to
+0.0001 LSB and 0.000003 mA.
