@@ -6,19 +6,19 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 
-LEAF_CELLS := savtx_opamp savtx_refdev savtx_manifold_row savtx_swbias savtx_unit_sw
+LEAF_CELLS := savtx_opamp savtx_refdev savtx_trimleg savtx_manifold_row savtx_swbias savtx_unit_sw
 NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
-TYPED := spice/savtx_srcarray.spice spice/savtx_swarray.spice bench/srcarray_drains.inc \
-	bench/static_codes.inc bench/model_codes.inc bench/dac_codes.inc bench/core_nodeset.inc
+TYPED := spice/savtx_srcarray.spice spice/savtx_swarray.spice bench/srcarray_drains.inc bench/trim_slice.inc \
+	bench/static_codes.inc bench/model_codes.inc bench/dac_codes.inc bench/iq_codes.inc
 LAYOUT := build/layout/savtx_srcarray.gds
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-# A whole-DAC ngspice run holds about 3 GB with the kit's models, so the job count follows memory
-# as well as cores.
-JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 3400000)}' /proc/meminfo); \
+# A whole-DAC ngspice run holds about 3 GB with the kit's models and the pair's transient about 6 GB,
+# so the job count follows memory as well as cores.
+JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 4000000)}' /proc/meminfo); \
 	echo $$(( memory < cores ? (memory > 0 ? memory : 1) : cores )))
 
 .PHONY: all netlists typed schematic-images layout antenna layout-image decoder-image demo static test unit signoff clean
@@ -58,6 +58,9 @@ spice/savtx_srcarray.spice: spice/gen_srcarray.tcl
 spice/savtx_swarray.spice: spice/gen_swarray.tcl
 	tclsh $< > $@.tmp && mv $@.tmp $@
 
+bench/trim_slice.inc: bench/gen_trim_slice.tcl spice/wrap.tcl
+	tclsh $< > $@.tmp && mv $@.tmp $@
+
 bench/srcarray_drains.inc: bench/gen_srcarray_drains.tcl spice/wrap.tcl
 	tclsh $< > $@.tmp && mv $@.tmp $@
 
@@ -70,8 +73,21 @@ bench/model_codes.inc: bench/gen_static_codes.tcl bench/pwl.tcl
 bench/dac_codes.inc: bench/gen_dac_codes.tcl bench/pwl.tcl
 	tclsh $< > $@.tmp && mv $@.tmp $@
 
-bench/core_nodeset.inc: bench/gen_core_nodeset.tcl
+bench/iq_codes.inc: bench/gen_iq_codes.tcl bench/pwl.tcl
 	tclsh $< > $@.tmp && mv $@.tmp $@
+
+# STARTING VALUES OF THE CORE
+# Typed out from ngspice operating points, so it stays out of TYPED: CI does not retype and diff it.
+.PHONY: nodeset
+nodeset: bench/core_nodeset.inc bench/trim_nodeset.inc
+
+bench/core_nodeset.inc: bench/gen_core_nodeset.tcl spice/wrap.tcl spice/savtx_ref.spice spice/savtx_srcarray.spice \
+	    build/xschem/savtx_opamp.spice build/xschem/savtx_refdev.spice build/xschem/savtx_trimleg.spice \
+	    build/xschem/savtx_manifold_row.spice build/xschem/savtx_swbias.spice
+	tclsh $< build/nodeset > $@.tmp && mv $@.tmp $@
+
+bench/trim_nodeset.inc: bench/core_nodeset.inc
+	tclsh bench/gen_core_nodeset.tcl build/nodeset trim > $@.tmp && mv $@.tmp $@
 
 # DRAWN SOURCE ARRAY
 # Magic returns 0 after an error in its script, so the rule removes the old GDS first and checks

@@ -2,6 +2,7 @@ Savtx whole DAC: decoder co-simulated, 20 MHz clock, steps, row boundaries and a
 .include $ROOT/spice/savtx_ref.spice
 .include $ROOT/spice/savtx_swarray.spice
 .include $ROOT/spice/savtx_clkdata.spice
+.include $ROOT/spice/savtx_channel.spice
 .include $ROOT/spice/savtx_core.spice
 .include $ROOT/bench/dac_codes.inc
 
@@ -49,8 +50,9 @@ adecoderout [dec_ct15 dec_ct14 dec_ct13 dec_ct12 dec_ct11 dec_ct10 dec_ct9 dec_c
 .model savtx_decoder_out dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} input_load=1f
 + t_rise=0.2n t_fall=0.2n
 
+* trim at mid code 32 (TRIM5 high)
 xcore vdda 0 vddl vccd 0 vsso clk rt1 rt2 rt3 rt4 rt5 rt6 rt7 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8
-+ ct9 ct10 ct11 ct12 ct13 ct14 ct15 dclk vref rset outp outn savtx_core
++ ct9 ct10 ct11 ct12 ct13 ct14 ct15 dclk vref rset outp outn 0 0 0 0 0 vddl savtx_core
 .include $ROOT/bench/core_nodeset.inc
 
 * FILTER INPUT
@@ -59,12 +61,12 @@ cfiltn outn 0 2p
 
 * ANALYSIS
 .save v(clk) v(rstn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(outp)
-+ v(outn) v(xcore.vswh) v(xcore.s0) v(xcore.dclk) v(xcore.clkl0) v(xcore.clkl1) v(xcore.clkl2)
-+ v(xcore.clkl3) v(xcore.clkl4) v(xcore.clkl5) v(xcore.clkl6) v(xcore.clkl7) v(xcore.rtb1)
-+ v(xcore.rtb2) v(xcore.rtb3) v(xcore.rtb4) v(xcore.rtb5) v(xcore.rtb6) v(xcore.rtb7)
-+ v(xcore.ctb1) v(xcore.ctb2) v(xcore.ctb3) v(xcore.ctb4) v(xcore.ctb5) v(xcore.ctb6)
-+ v(xcore.ctb7) v(xcore.ctb8) v(xcore.ctb9) v(xcore.ctb10) v(xcore.ctb11) v(xcore.ctb12)
-+ v(xcore.ctb13) v(xcore.ctb14) v(xcore.ctb15) i(vdda) i(vddl) i(vccd)
++ v(outn) v(xcore.xchan.vswh) v(xcore.xchan.s0) v(xcore.xchan.dclk) v(xcore.xchan.clkl0) v(xcore.xchan.clkl1) v(xcore.xchan.clkl2)
++ v(xcore.xchan.clkl3) v(xcore.xchan.clkl4) v(xcore.xchan.clkl5) v(xcore.xchan.clkl6) v(xcore.xchan.clkl7) v(xcore.xchan.rtb1)
++ v(xcore.xchan.rtb2) v(xcore.xchan.rtb3) v(xcore.xchan.rtb4) v(xcore.xchan.rtb5) v(xcore.xchan.rtb6) v(xcore.xchan.rtb7)
++ v(xcore.xchan.ctb1) v(xcore.xchan.ctb2) v(xcore.xchan.ctb3) v(xcore.xchan.ctb4) v(xcore.xchan.ctb5) v(xcore.xchan.ctb6)
++ v(xcore.xchan.ctb7) v(xcore.xchan.ctb8) v(xcore.xchan.ctb9) v(xcore.xchan.ctb10) v(xcore.xchan.ctb11) v(xcore.xchan.ctb12)
++ v(xcore.xchan.ctb13) v(xcore.xchan.ctb14) v(xcore.xchan.ctb15) i(vdda) i(vddl) i(vccd)
 + v(vdda) v(vddl) v(vccd) v(sine)
 * A relative tolerance of 2e-3 and a truncation factor of 14 take about a fifth of the iterations
 * away (tt, schematic design runs). With them the trapezoidal rule rang on the outputs at ss_cold
@@ -90,37 +92,37 @@ let code3 = v(code3)
 let code4 = v(code4)
 let code5 = v(code5)
 let code6 = v(code6)
-let clkl0 = v(xcore.clkl0)
-let clkl1 = v(xcore.clkl1)
-let clkl2 = v(xcore.clkl2)
-let clkl3 = v(xcore.clkl3)
-let clkl4 = v(xcore.clkl4)
-let clkl5 = v(xcore.clkl5)
-let clkl6 = v(xcore.clkl6)
-let clkl7 = v(xcore.clkl7)
-let rt1 = v(xcore.rtb1)
-let rt2 = v(xcore.rtb2)
-let rt3 = v(xcore.rtb3)
-let rt4 = v(xcore.rtb4)
-let rt5 = v(xcore.rtb5)
-let rt6 = v(xcore.rtb6)
-let rt7 = v(xcore.rtb7)
-let ct1 = v(xcore.ctb1)
-let ct2 = v(xcore.ctb2)
-let ct3 = v(xcore.ctb3)
-let ct4 = v(xcore.ctb4)
-let ct5 = v(xcore.ctb5)
-let ct6 = v(xcore.ctb6)
-let ct7 = v(xcore.ctb7)
-let ct8 = v(xcore.ctb8)
-let ct9 = v(xcore.ctb9)
-let ct10 = v(xcore.ctb10)
-let ct11 = v(xcore.ctb11)
-let ct12 = v(xcore.ctb12)
-let ct13 = v(xcore.ctb13)
-let ct14 = v(xcore.ctb14)
-let ct15 = v(xcore.ctb15)
-let vswh = v(xcore.vswh)
+let clkl0 = v(xcore.xchan.clkl0)
+let clkl1 = v(xcore.xchan.clkl1)
+let clkl2 = v(xcore.xchan.clkl2)
+let clkl3 = v(xcore.xchan.clkl3)
+let clkl4 = v(xcore.xchan.clkl4)
+let clkl5 = v(xcore.xchan.clkl5)
+let clkl6 = v(xcore.xchan.clkl6)
+let clkl7 = v(xcore.xchan.clkl7)
+let rt1 = v(xcore.xchan.rtb1)
+let rt2 = v(xcore.xchan.rtb2)
+let rt3 = v(xcore.xchan.rtb3)
+let rt4 = v(xcore.xchan.rtb4)
+let rt5 = v(xcore.xchan.rtb5)
+let rt6 = v(xcore.xchan.rtb6)
+let rt7 = v(xcore.xchan.rtb7)
+let ct1 = v(xcore.xchan.ctb1)
+let ct2 = v(xcore.xchan.ctb2)
+let ct3 = v(xcore.xchan.ctb3)
+let ct4 = v(xcore.xchan.ctb4)
+let ct5 = v(xcore.xchan.ctb5)
+let ct6 = v(xcore.xchan.ctb6)
+let ct7 = v(xcore.xchan.ctb7)
+let ct8 = v(xcore.xchan.ctb8)
+let ct9 = v(xcore.xchan.ctb9)
+let ct10 = v(xcore.xchan.ctb10)
+let ct11 = v(xcore.xchan.ctb11)
+let ct12 = v(xcore.xchan.ctb12)
+let ct13 = v(xcore.xchan.ctb13)
+let ct14 = v(xcore.xchan.ctb14)
+let ct15 = v(xcore.xchan.ctb15)
+let vswh = v(xcore.xchan.vswh)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

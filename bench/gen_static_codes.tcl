@@ -1,5 +1,6 @@
-# Types out the row and column lines for codes 0 to 127, one code every 8 ns, and an unconnected
-# source whose voltage is the code number for the post script.
+# Types out the row and column lines for codes 0 to 127, one code every 6 ns (10 ns for the first
+# code of a row, 8 ns for every code with "steps"), and an unconnected source whose voltage is the
+# code number for the post script.
 # Usage: tclsh bench/gen_static_codes.tcl > bench/static_codes.inc
 #        tclsh bench/gen_static_codes.tcl steps > bench/model_codes.inc
 # With "steps", the clock runs after the staircase for a 127 to 0 and a 0 to 127 step, each
@@ -14,11 +15,34 @@ set steps [expr {[lindex $argv 0] eq "steps"}]
 # time points a code (bench-time-steps.md). The decks cap the step at 1 ns instead. Each edge is
 # centred where the old 2 ns linear edge crossed half-way, so the code column crosses k - 0.5 at
 # the same times and the post scripts' windows are unchanged.
-set slot 8e-9
-set start 8e-9
 set edge 2e-9
 set tau 0.4e-9
-set stop [expr {$start + 127 * $slot}]
+
+# CODE TIMING
+# At a row boundary fifteen column lines fall as a row line rises. The 1 ns steps either pass over
+# the output glitch or resolve it, depending on where they fall, and a resolved glitch was still
+# 0.2 mV from settled 5 ns later (static bench with 6 ns codes, ss_cold seed 1), so the first code
+# of a row lasts 10 ns.
+# The model bench keeps 8 ns codes: the unit currents that it fits settle more slowly, and with
+# 6 ns codes its output conductance read 23 nS instead of 14 nS and inl_agree_lsb doubled (tt,
+# seeds 1 and 2).
+if {$steps} {
+    set slot 8e-9
+    set row_slot 8e-9
+} else {
+    set slot 6e-9
+    set row_slot 10e-9
+}
+set start $slot
+set times {}
+set codes {0}
+set time $start
+for {set code 1} {$code < 128} {incr code} {
+    lappend times $time
+    lappend codes $code
+    set time [expr {$time + ($code % 16 == 0 ? $row_slot : $slot)}]
+}
+set stop $time
 
 # CLOCKED STEPS
 # The lines move 4 ns after a rising edge, as the decoder's do, while the latches are closed.
@@ -27,12 +51,6 @@ set first_rise [expr {$stop + 6e-9}]
 set line_delay 4e-9
 set clock_edge 0.2e-9
 
-set times {}
-set codes {0}
-for {set code 1} {$code < 128} {incr code} {
-    lappend times [expr {$start + ($code - 1) * $slot}]
-    lappend codes $code
-}
 if {$steps} {
     lappend times [expr {$first_rise + $line_delay}] [expr {$first_rise + $period + $line_delay}]
     lappend codes 0 127

@@ -10,7 +10,9 @@ rref vref_source vref 1k
 * between RSET and the non-inverting input. The input is a gate, so the injection point sees a
 * low impedance on one side and a high one on the other, and the loop gain is -v(rset)/v(amp_inp).
 xamp vdda 0 amp_inp vref vbpref savtx_opamp
-xdev vdda 0 vbpref rset vbn vbnc savtx_refdev
+xdev vdda 0 vbpref rset vbcref savtx_refdev
+* trim leg at mid code 32
+xtrim vdda 0 vdda 0 vbpref vbcref 0 0 0 0 0 vdda vbn vbnc savtx_trimleg
 vinject amp_inp rset dc 0 ac 1
 rset rset 0 10k
 cset rset 0 5p

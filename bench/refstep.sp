@@ -13,7 +13,9 @@ rref vref_source vref 1k
 * copy mirrors (the kit model gives it positive). The current into RSET and its pin would add the
 * charge that a VREF edge couples through the op-amp's input
 * pair onto RSET and into the 5 pF: a 17 uA spike of 2 ns that the PMOS does not carry.
-xref vdda 0 vref rset vbn vbnc savtx_ref
+xref vdda 0 vref rset vbpref vbcref savtx_ref
+* trim leg at mid code 32
+xtrim vdda 0 vdda 0 vbpref vbcref 0 0 0 0 0 vdda vbn vbnc savtx_trimleg
 rset rset 0 10k
 cset rset 0 5p
 

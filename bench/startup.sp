@@ -20,7 +20,9 @@ rref vref_source vref 1k
 
 * FAST RAMP: 0 to vdd in 100 ns
 vdda_fast vdda_fast 0 pwl(0 0 100n {vdd})
-xref_fast vdda_fast 0 vref rset_fast vbn_fast vbnc_fast savtx_ref
+xref_fast vdda_fast 0 vref rset_fast vbpref_fast vbcref_fast savtx_ref
+* trim leg at mid code 32, its logic on the ramped supply
+xtrim_fast vdda_fast 0 vdda_fast 0 vbpref_fast vbcref_fast 0 0 0 0 0 vdda_fast vbn_fast vbnc_fast savtx_trimleg
 rset_fast rset_fast 0 {rset_ohms}
 cset_fast rset_fast 0 5p
 xrow0_fast vdda_fast 0 vbn_fast vbnc_fast vbp0_fast vbc0_fast savtx_manifold_row
@@ -35,7 +37,8 @@ xswbias_fast vdda_fast 0 vbn_fast vbnc_fast vswh_fast savtx_swbias
 
 * SLOW RAMP: 0 to vdd in 10 us, the ramp of the row
 vdda_slow vdda_slow 0 pwl(0 0 10u {vdd})
-xref_slow vdda_slow 0 vref rset_slow vbn_slow vbnc_slow savtx_ref
+xref_slow vdda_slow 0 vref rset_slow vbpref_slow vbcref_slow savtx_ref
+xtrim_slow vdda_slow 0 vdda_slow 0 vbpref_slow vbcref_slow 0 0 0 0 0 vdda_slow vbn_slow vbnc_slow savtx_trimleg
 rset_slow rset_slow 0 {rset_ohms}
 cset_slow rset_slow 0 5p
 xrow0_slow vdda_slow 0 vbn_slow vbnc_slow vbp0_slow vbc0_slow savtx_manifold_row

@@ -3,7 +3,9 @@
 `timescale 1ns / 1ps
 
 module savtx_dac #(
-    parameter string PARAMETERS = "savtx_dac.par",
+    // Icarus 13 cannot pass a string parameter on to an instance, so the path is untyped and a
+    // parent hands it down as a wide vector whose leading zero bytes %0s and $fopen skip.
+    parameter PARAMETERS = "savtx_dac.par",
     parameter real DCLK_DELAY = 3.0,  // ns, CLK to the decoder's clock through the delay cells
     parameter real STEP = 0.25        // ns, output update interval
 ) (
@@ -33,31 +35,31 @@ module savtx_dac #(
         real value;
 
         file = $fopen(PARAMETERS, "r");
-        if (file == 0) $fatal(1, "savtx_dac: cannot read %s", PARAMETERS);
+        if (file == 0) $fatal(1, "savtx_dac: cannot read %0s", PARAMETERS);
         found = 0;
         while ($fscanf(file, "%s", name) == 1) begin
             if (name == "unit") begin
                 count = $fscanf(file, "%d %e", index, value);
                 if (count != 2 || index < 0 || index >= UNITS)
-                    $fatal(1, "savtx_dac: bad unit line in %s", PARAMETERS);
+                    $fatal(1, "savtx_dac: bad unit line in %0s", PARAMETERS);
                 unit_current[index] = value;
                 found = found + 1;
             end else begin
                 count = $fscanf(file, "%e", value);
-                if (count != 1) $fatal(1, "savtx_dac: no value for %s in %s", name, PARAMETERS);
+                if (count != 1) $fatal(1, "savtx_dac: no value for %s in %0s", name, PARAMETERS);
                 if (name == "read_voltage") read_voltage = value;
                 else if (name == "conductance") conductance = value;
                 else if (name == "load_p") load_p = value;
                 else if (name == "load_n") load_n = value;
                 else if (name == "tau") tau = value * 1e9;
                 else if (name == "delay") delay = value * 1e9;
-                else $fatal(1, "savtx_dac: unknown parameter %s in %s", name, PARAMETERS);
+                else $fatal(1, "savtx_dac: unknown parameter %s in %0s", name, PARAMETERS);
                 found = found + 1;
             end
         end
         $fclose(file);
         if (found != UNITS + 6)
-            $fatal(1, "savtx_dac: %s holds %0d of %0d values", PARAMETERS, found, UNITS + 6);
+            $fatal(1, "savtx_dac: %0s holds %0d of %0d values", PARAMETERS, found, UNITS + 6);
     end
 
     // DECODER

@@ -141,6 +141,42 @@ test static-guard-1 {a time step across the next code's edge stays out of the av
     list [expr {$dnl < 1e-4}] [expr {$inl < 1e-4}]
 } -result {1 1}
 
+# Record with the deck's timing: 6 ns codes and 10 ns for the first code of a row, the code column
+# stepping 1 ns into each code, the outputs 0.3 ns later, a point every 0.5 ns.
+proc static_deck_record {rows} {
+    set centres {}
+    set start 6e-9
+    for {set code 1} {$code < 128} {incr code} {
+        lappend centres [expr {$start + 1e-9}]
+        set start [expr {$start + ($code % 16 == 0 ? 10e-9 : 6e-9)}]
+    }
+    set record {}
+    for {set tick 0} {$tick * 0.5e-9 <= $start + 1e-12} {incr tick} {
+        set time [expr {$tick * 0.5e-9}]
+        set code 0
+        set shown 0
+        foreach centre $centres {
+            incr code [expr {$centre <= $time + 1e-12}]
+            incr shown [expr {$centre + 0.3e-9 <= $time + 1e-12}]
+        }
+        lappend record [list $time $code {*}[lrange [lindex $rows $shown] 2 end]]
+    }
+    return $record
+}
+
+test static-timing-1 {longer codes at the row boundaries: ideal units, then one unit 30 % high} -body {
+    set result {}
+    foreach errors {{} {64 0.3}} {
+        set folder [tcltest::makeDirectory static_timing]
+        synthetic::write [file join $folder static.txt] {time code v(outp) v(outn) i(vsso)} \
+            [static_deck_record [static_rows $errors]]
+        set output [exec tclsh [file join $root bench measure static.tcl] $folder]
+        regexp {dnl_lsb = (\S+)} $output -> dnl
+        lappend result [format %.4f $dnl]
+    }
+    set result
+} -result [list 0.0000 [format %.4f [expr {1.3 * 127 / 127.3 - 1}]]]
+
 test static-missing-1 {a sweep with a code missing fails} -body {
     run_static [lreplace [static_rows {}] 50 50]
 } -returnCodes error -match glob -result {*lasts less than*}

@@ -7,7 +7,9 @@ Savtx full scale at DC: reference, manifold and source array with the switch sou
 vdda vdda 0 {vdd}
 vref vref_source 0 0.4
 rref vref_source vref 1k
-xref vdda 0 vref rset vbn vbnc savtx_ref
+xref vdda 0 vref rset vbpref vbcref savtx_ref
+* trim leg at mid code 32
+xtrim vdda 0 vdda 0 vbpref vbcref 0 0 0 0 0 vdda vbn vbnc savtx_trimleg
 rset rset 0 10k
 
 * MANIFOLD

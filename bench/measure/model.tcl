@@ -11,7 +11,7 @@ namespace eval model {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable units 127
     variable window 2e-9        ;# averaging window before a clocked edge
-    variable device {@m.xcore.xsw.xcell%d.xms%s.msky130_fd_pr__pfet_01v8_lvt[id]}
+    variable device {@m.xcore.xchan.xsw.xcell%d.xms%s.msky130_fd_pr__pfet_01v8_lvt[id]}
 }
 
 # TRANSISTOR DECK

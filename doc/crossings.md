@@ -3,12 +3,23 @@
 The locked corners tie process, supply, temperature and the passives together. The slow corner
 ss_cold is ss at 1.62 V and -40 C with res and cap high, and the fast corner ff_hot is ff at 1.98 V
 and 85 C with res and cap low. The specification's ranges (1.62 to 1.98 V, -40 to 85 C, ss, tt
-and ff, res and cap low to high) also allow crossings that CI never runs. We ran every bench once
-at four of them, outside CI, and the static bench with mismatch at three locked corners.
+and ff, res and cap low to high) also allow crossings that CI never runs. We run the benches at
+four of them, outside CI.
 
-Every figure in this note is from the schematic of commit 3a9597b, with the kit's models and the
-estimated wire loads of that commit. None is from the model or from an extracted layout. Later
-commits, which simulate the extracted source array and change the unit sources, are not covered.
+The figures come from two designs, and every table says which:
+
+- The loop, refstep and startup benches, and the pair benches loop_iq and refstep_iq, were run on
+  the working tree after commit b4b001a with the trim leg. There the reference is split into
+  savtx_refdev (the reference PMOS and its cascode bias) and savtx_trimleg (the PMOS copy, the
+  cascoded NMOS diode and its 6-bit trim), and the single-DAC benches hold the trim at mid code
+  32 (TRIM5 high).
+- The dac, ripple and static benches were not rerun. Their figures, and the sections on static
+  linearity, mismatch, the worst corner and the 1 ms ramp, are still those of the schematic of
+  commit 3a9597b, which predates the extracted source array, the later unit sources and the trim
+  leg.
+
+All figures are from schematics with the kit's models and the estimated wire loads of their
+design. None is from the model or from an extracted layout.
 
 ## Crossings
 
@@ -21,30 +32,22 @@ commits, which simulate the extracted source array and change the unit sources, 
 
 X1 is slow and hot, X2 is fast and cold at the low supply, and X3 and X4 put the passives of one
 extreme against the transistors of the other. We checked the first line of every run's `run.sp`
-("run at ss, 1.62 V, 85 C, res high, cap high" and so on), the `.temp` line and both `.param vdd`
-and `.param vddl` lines, and the supply that the runs report (`vdda_end` of the static bench and
-the clock amplitude of the dac bench).
+("run at ss, 1.62 V, 85 C, res high, cap high" and so on), the `.temp` line and the `.param vdd`
+lines.
 
 ## Commands
 
-The runs at X1 and X2 are signoff runs from the project root at commit 3a9597b, one `--out`
-folder a run. The loop, refstep and startup decks do not use `vddl`, and signoff refuses a
-parameter that a deck never reads, so those three take `--at vdd` and `--at temp` only.
+The runs at X1 and X2 are signoff runs from the project root, one `--out` folder a run. The five
+bias decks do not use `vddl`, and signoff refuses a parameter that a deck never reads, so they
+take `--at vdd` and `--at temp` only. Their trim legs run their logic from VDDA. At X2 signoff
+still writes ff_hot's `.param vddl=1.98` into the deck, where nothing reads it.
 
 ```
-signoff sim signoff/savtx.toml BENCH --corner ss_cold --at temp=85 --out /tmp/cross/a_BENCH
-signoff sim signoff/savtx.toml static --corner ss_cold --at temp=85 --samples 0 --out /tmp/cross/a_static
-
-signoff sim signoff/savtx.toml loop --corner ff_hot --at vdd=1.62 --at temp=-40 --out /tmp/cross/b_loop
-signoff sim signoff/savtx.toml refstep --corner ff_hot --at vdd=1.62 --at temp=-40 --out /tmp/cross/s_b_refstep
-signoff sim signoff/savtx.toml startup --corner ff_hot --at vdd=1.62 --at temp=-40 --out /tmp/cross/s_b_startup
-signoff sim signoff/savtx.toml dac --corner ff_hot --at vdd=1.62 --at temp=-40 --at vddl=1.62 --out /tmp/cross/b_dac
-signoff sim signoff/savtx.toml ripple --corner ff_hot --at vdd=1.62 --at temp=-40 --at vddl=1.62 --out /tmp/cross/s_b_ripple
-signoff sim signoff/savtx.toml static --corner ff_hot --at vdd=1.62 --at temp=-40 --at vddl=1.62 --samples 0 --out /tmp/cross/s_b_static
+signoff sim signoff/savtx.toml BENCH --corner ss_cold --at temp=85 --out FOLDER
+signoff sim signoff/savtx.toml BENCH --corner ff_hot --at vdd=1.62 --at temp=-40 --out FOLDER
 ```
 
-At X1, BENCH is dac and loop (out folders `a_dac`, `a_loop`) and refstep, startup and ripple (out
-folders `s_a_refstep`, `s_a_startup`, `s_a_ripple`).
+BENCH is loop, refstep, startup, loop_iq and refstep_iq.
 
 signoff fixes res and cap with each corner, so X3 and X4 were run by hand. For each bench we
 copied `run.sp` and `cells.spice` from the signoff run folder of X1 (for X3) or X2 (for X4), and
@@ -52,13 +55,15 @@ copied `run.sp` and `cells.spice` from the signoff run folder of X1 (for X3) or 
 and ran
 
 ```
-ngspice -b run.sp > run.log
-cd PROJECT_ROOT && SIGNOFF_DIR=FOLDER tclsh bench/measure/BENCH.tcl
+SPICE_USERINIT_DIR=FOLDER/spice ngspice -b run.sp > run.log
+cd PROJECT_ROOT && SIGNOFF_DIR=FOLDER tclsh bench/measure/refstep.tcl
+cd PROJECT_ROOT && SIGNOFF_DIR=FOLDER tclsh bench/measure/startup.tcl
+cd PROJECT_ROOT && SIGNOFF_DIR=FOLDER tclsh bench/measure/refstep.tcl refstep_trim0.dat refstep_trim63.dat
 ```
 
-The loop bench has no post script, and its figure is the line that the deck prints. The decks of
-one bench differ between corners only in these header lines, which we checked by comparing the
-decks of X1 and X2.
+with the post script of the bench (the last line is refstep_iq's). The loop and loop_iq benches
+have no post script, and their figure is the line that the deck prints. The decks of one bench
+differ between X1 and X2 only in these header lines.
 
 | Line | X3 (from X1) | X4 (from X2) |
 |---|---|---|
@@ -67,22 +72,98 @@ decks of X1 and X2.
 | `rescap/res_*__cap_*.spice` and `rescap/res_*__cap_*__lin.spice` | high to low | low to high |
 | `.temp` | 85.0 to -40.0 | -40.0 to 85.0 |
 | `.param vdd` (twice) | 1.62, unchanged | 1.62 to 1.98 |
-| `.param vddl` (twice, dac and static) | 1.62, unchanged | 1.62 to 1.98 |
 
 The hand method was checked by running the X1 loop deck unedited in the same way. It gave the
-phase margin of the signoff run exactly (83.7623 degrees).
+phase margin of the signoff run exactly (83.7695 degrees).
 
-## Results at the crossings
+For the trim's end codes we edited a scratch copy of the run folder once more: the TRIM0 to TRIM5
+pins of the `xtrim` line (both lines in the startup deck) were all tied to 0 for code 0 and all to
+the deck's VDDA node for code 63. The committed decks were not touched.
 
-All rows are met at every crossing. Figures are from the schematic of 3a9597b, from the runs
-above. The power limit applies at tt only and is shown for comparison. The DNL and INL limits
-belong to the mismatch rows, and these runs have no mismatch.
+## Results on the working tree
+
+All rows are met at every crossing. Figures are from the schematics of the working tree after
+b4b001a with the trim leg at mid code 32, from the runs above.
 
 | Bench | Figure | Limit | X1 | X2 | X3 | X4 |
 |---|---|---|---|---|---|---|
-| loop | `pm_deg` | at least 55 deg | 83.8 | 74.2 | 71.0 | 86.1 |
-| refstep | `overshoot_pct` | at most 5 % | 0.023 | 0 | 0.000 | 0.048 |
-| startup | `ready_us` | at most 20 us | 2.198 | 1.018 | 1.086 | 2.729 |
+| loop | `pm_deg` | at least 55 deg | 83.8 | 74.2 | 71.0 | 86.2 |
+| refstep | `overshoot_pct` | at most 5 % | 0.021 | 0 | 0.000 | 0.048 |
+| startup | `ready_us` | at most 20 us | 2.376 | 0.602 | 1.063 | 2.623 |
+
+Their other printed figures follow. At every crossing `ready_us` is that of the 100 ns ramp.
+
+| Figure | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|
+| loop `ugf_hz` | 2.79e5 | 6.15e5 | 6.48e5 | 2.54e5 |
+| loop `dc_gain_db` | 68.8 | 75.7 | 76.3 | 67.1 |
+| startup `ready_slow_us` (10 us ramp) | 1.749 | 0.520 | 0.411 | 2.143 |
+| startup `opamp_bias_ua` | 1.688 | 1.960 | 1.839 | 1.786 |
+| startup `reference_final_fast_ua` | 39.998 | 39.998 | 39.998 | 40.003 |
+
+The schematic of 3a9597b read these three figures at the same crossings:
+
+| Figure | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|
+| loop `pm_deg` | 83.8 | 74.2 | 71.0 | 86.1 |
+| refstep `overshoot_pct` | 0.023 | 0 | 0.000 | 0.048 |
+| startup `ready_us` | 2.198 | 1.018 | 1.086 | 2.729 |
+
+The loop and the step response are those of 3a9597b to within 0.1 degree and 0.002 %. The
+lowest phase margin is still at X3 and the largest overshoot and the slowest start-up at X4. The
+start-up time moved by up to 0.42 us (at X2) and stays far inside its 20 us.
+
+## Trim end codes
+
+Each figure was rerun at trim codes 0 and 63 at its worst crossing (the loop at X3, refstep and
+startup at X4), from the hand-edited decks above. Schematic, working tree after b4b001a.
+
+| Bench | Crossing | Figure | Code 0 | Code 32 | Code 63 |
+|---|---|---|---|---|---|
+| loop | X3 | `pm_deg` | 71.0094 | 71.0094 | 71.0094 |
+| refstep | X4 | `overshoot_pct` | 0.048 | 0.048 | 0.048 |
+| startup | X4 | `ready_us` | 2.623 | 2.623 | 2.623 |
+
+None of the three moves in its printed digits. The trim leg hangs on VBPREF and VBCREF outside
+the reference loop and changes only the current into the NMOS diode, while these benches read the
+loop and the reference PMOS current. The trim did reach VBN: in the operating point of the X3 loop
+deck VBN read 0.7218, 0.7245 and 0.7274 V at codes 0, 32 and 63. In scratch copies of the X4
+start-up deck that also wrote VBN, it settled at 0.633 V (code 0) and 0.641 V (code 63), and came
+within 1 % of its final value 1.43 and 1.45 us after the end of the 100 ns ramp and 0.96 and
+1.00 us after the 10 us ramp, ahead of the reference current. No bench judges VBN itself.
+
+## Pair benches
+
+loop_iq and refstep_iq hang the I and Q trim legs of the pair on one reference. Each deck holds
+two copies of this bias section, one with both trims at code 0 and one with both at code 63, and
+prints the worse copy. Schematic, working tree after b4b001a.
+
+| Bench | Figure | Limit | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|---|---|
+| loop_iq | `pm_deg` | at least 55 deg | 80.4 | 69.1 | 65.6 | 83.1 |
+| refstep_iq | `overshoot_pct` | at most 5 % | 0.012 | 0.442 | 4.108 | 0.035 |
+| refstep_iq | `overshoot_trim0_up_pct` | | 0.008 | -0.001 | 2.719 | 0.022 |
+| refstep_iq | `overshoot_trim0_down_pct` | | 0.012 | 0.442 | 4.108 | 0.035 |
+
+The copies at codes 0 and 63 gave the same figures at every crossing, as in the single DAC. The
+second trim leg on VBPREF and VBCREF costs 3.0 to 5.4 degrees of phase margin against the single
+DAC's loop. At X3 that leaves 65.6 degrees, and the pair's reference current, which settles without
+overshoot in the single refstep deck at X3, undershoots after the falling VREF step to 39.834 uA
+about 0.54 us after the edge: 4.1 % of the 4 uA step, against a limit of 5 %. No other figure
+on the working tree comes as close to its limit. The same deck at the locked corner ss_cold, which
+differs from X3 only in its high passives, read 0 % at -40 C (`signoff sim signoff/savtx.toml
+refstep_iq --corner ss_cold --at temp=-40`). The low passives make the difference, and CI never
+runs ss transistors with them.
+
+## Figures from 3a9597b
+
+Not rerun on the working tree. These runs used the commands above with BENCH set to dac, ripple
+and static (static with `--samples 0`) at commit 3a9597b, with `--at vddl=1.62` added at X2, and
+X4 also set `.param vddl` to 1.98 V by hand. The power limit applies at tt only and is shown for
+comparison. The DNL and INL limits belong to the mismatch rows, and these runs have no mismatch.
+
+| Bench | Figure | Limit | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|---|---|
 | static | `ifs_ma` | 1.2319 to 1.3081 mA | 1.2684 | 1.2689 | 1.2669 | 1.2769 |
 | static | `ifs_zero_ma` | 1.2319 to 1.3081 mA | 1.2684 | 1.2689 | 1.2669 | 1.2769 |
 | static | `dnl_lsb` | 0.5 LSB (mismatch row) | 0.0461 | 0.0750 | 0.0028 | 0.0012 |
@@ -94,7 +175,7 @@ belong to the mismatch rows, and these runs have no mismatch.
 | ripple | `rejection10_db` | at least 30 dB (stretch) | 73.9 | 68.1 | not run | not run |
 
 The dac bench converted all 45 codes of its sequence at every crossing. Its other printed figures
-and the static bench's operating point at code 127 follow.
+and the static bench's operating point at code 127 follow, also from 3a9597b.
 
 | Figure | X1 | X2 | X3 | X4 |
 |---|---|---|---|---|
@@ -107,12 +188,12 @@ and the static bench's operating point at code 127 follow.
 | `vsd_sw_v` | 0.320 | 0.361 | 0.543 | 0.192 |
 | `vswh_v` | 1.016 | 0.854 | 1.078 | 0.795 |
 
-The lowest phase margin is at X3 (71.0 degrees), and the slowest settling, largest VSWH droop and
-smallest hold margin are at X4. The on switch has its least VSD at X4 (0.19 V), where full scale
-and linearity are still well inside their limits. Full scale at the crossings lies between the
-nominal figures of ss_cold (1.2668 mA) and ff_hot (1.2775 mA) below.
+On that design the slowest settling, largest VSWH droop and smallest hold margin were at X4, and
+the on switch had its least VSD there (0.19 V), with full scale and linearity still well inside
+their limits. Full scale at the crossings lay between the nominal figures of ss_cold (1.2668 mA)
+and ff_hot (1.2775 mA) below.
 
-## Static linearity at the row boundaries
+## Static linearity at the row boundaries (3a9597b)
 
 At X1 and X2 the nominal DNL and INL are 20 to 30 times those of the other crossings. The error
 sits on the first code of a row (16, 32, ... 112) and is undone on the next code, so it is a
@@ -134,7 +215,7 @@ The error at X1 and X2 is numerical and small against the limits. At ss_cold the
 move by about 0.005 LSB at most, so the 40 seeds of CI are not distorted. A tight run takes about 9
 minutes against 2 to 3.
 
-## Mismatch, seeds 1 to 10
+## Mismatch, seeds 1 to 10 (3a9597b)
 
 The static bench ran with mismatch at tt, ff_hot and ss_cold, seeds 1 to 10 at each, from the
 project root at commit 3a9597b. Each run also makes the nominal run of its corner.
@@ -172,7 +253,7 @@ whole set. Against tt, ff_hot reads 0.006 to 0.009 mA higher and ss_cold 0.002 t
 The ss_cold range agrees with the 40 seeds of the full-scale slice in design runs (1.2520 to
 1.2775 mA).
 
-## Worst corner
+## Worst corner (3a9597b)
 
 ss_cold is the worst corner for DNL and INL. The same seed is worst at each corner, and ss_cold
 reads about 20 % above tt and 40 % above ff_hot in INL.
@@ -184,7 +265,7 @@ fullscale_mc row runs its 40 seeds at ss_cold only, so the upper side of the lim
 judged on the nominal run alone. If the 40 seeds at ff_hot spread as far as the slice's 40 seeds
 do at ss_cold, the highest would be near 1.289 mA, still about 0.02 mA inside the limit.
 
-## Start-up from a 1 ms ramp
+## Start-up from a 1 ms ramp (3a9597b)
 
 The start-up bench of commit 3a9597b was run once at tt, 27 C, with the slow copy's ramp set to
 1 ms and the run to 1.05 ms (`.tran 50n 1.05m uic`, the deck of `signoff sim signoff/savtx.toml
@@ -194,8 +275,12 @@ end of the ramp. The 100 ns copy in the same run read 1.500 us.
 
 ## Not run
 
-- The ripple bench at X3 and X4.
-- The model, decoder and flow benches, at any crossing.
+- The dac, ripple and static benches on the working tree, at any crossing. Their figures above
+  are from 3a9597b.
+- The ripple bench at X3 and X4, on either design.
+- The pair's whole-DAC bench (iq), and the model, decoder and flow benches, at any crossing.
+- Trim codes other than 0, 32 and 63, and the single DAC's end codes at crossings other than the
+  worst of each figure.
 - Crossings with tt process or nominal passives, the sf and fs processes, and the other
   supply and temperature pairs (for example ss at 1.98 V or ff at 1.98 V and -40 C).
 - Mismatch at the crossings, and more than ten seeds at tt and ff_hot.
@@ -203,15 +288,18 @@ end of the ramp. The 100 ns copy in the same run read 1.500 us.
 
 ## Run times
 
-Wall-clock times of one run, with other work sharing the 8 cores.
+Wall-clock times of one run, with other work sharing the machine. The first five rows are from
+the working tree, the rest from 3a9597b.
 
 | Bench | Time a run |
 |---|---|
-| loop | 1 to 3 s |
-| refstep | 5 to 8 s |
-| startup | 23 to 28 s |
-| static | 2.2 to 2.7 min |
-| static, tight tolerances | 8.6 to 9.4 min |
-| dac | 6.3 to 7.0 min |
-| ripple | 5.5 to 5.6 min |
-| static, 10 seeds and nominal, 3 at a time | 9.9 to 10.3 min |
+| loop | 2 to 4 s |
+| refstep | 11 to 14 s |
+| startup | 47 to 70 s |
+| loop_iq | 13 to 19 s |
+| refstep_iq | 67 to 95 s |
+| static (3a9597b) | 2.2 to 2.7 min |
+| static, tight tolerances (3a9597b) | 8.6 to 9.4 min |
+| dac (3a9597b) | 6.3 to 7.0 min |
+| ripple (3a9597b) | 5.5 to 5.6 min |
+| static, 10 seeds and nominal, 3 at a time (3a9597b) | 9.9 to 10.3 min |

@@ -71,7 +71,7 @@ are too short. We kept 8 ns codes and the 1 ns cap. Through signoff the tt stati
 16 s where it took 2 min 36 s; seeds 1 and 2 at ss_cold read DNL 0.0237 and 0.0269 LSB and INL
 0.167 and 0.393 LSB, where the CI run of commit 041c7f5 read 0.0234, 0.0293, 0.167 and 0.394.
 At ss_cold the operating point (gmin stepping, about 1400 iterations) stayed, and a run saved
-about a tenth; bench/reference_nodeset.inc then spared the gmin stepping (ci-two-cores.md).
+about a tenth; bench/core_nodeset.inc then spared the gmin stepping (ci-two-cores.md).
 
 The ripple bench now runs 1.5 us and reads the last microsecond, one period of the 1 MHz tone:
 at tt (signoff sim, schematic array) it read 0.4028 mV and 80.65 dB, where the 2.5 us run with

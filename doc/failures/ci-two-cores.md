@@ -63,3 +63,26 @@ array, took 98 minutes and ended SIGNOFF PASS for both configurations. Of that, 
 group took 86 minutes and the planted faults 7.5. The two-core run of commit bd96a3b, whose model
 bench steps gmin again (model-operating-point-drift.md), took 97 minutes and also ended SIGNOFF
 PASS for both.
+
+## Later: the I/Q pair
+Every whole-DAC deck now holds the trim leg at mid code, about 170 more kit devices. The pair adds
+a DC command bench (the trim search, 14 runs), one transient of both channels at tt and the loop
+and step benches on the pair's bias (9 runs each). Three more ways to cut the static run were
+tried on scratch copies of the deck (tt and ss_cold seeds 1 and 2, transient iterations from
+ngspice's `rusage`):
+
+- A serpentine code order (0 to 15 up, 31 to 16 down, and so on), so that every code change
+  moves one line: turning a unit off costs 58 iterations where turning one on costs 31, and half
+  of the codes turn one off, so 6 ns slots took 6 % more iterations than today's order and read
+  codes up to 0.051 LSB off.
+- Shorter slots in today's order: the edge and the 3 ns after it cost about 31 iterations
+  whatever the slot, so only the quiet points go. 6 ns codes with 10 ns at the first code of each
+  row take 4 to 12 % fewer iterations (4896 against 5566 at tt) and move no code by more than
+  0.0074 LSB. The static deck now uses them. The model bench keeps 8 ns, because at 6 ns its
+  fitted output conductance doubled (22.7 to 23.8 nS against 13.8 to 14.1 nS).
+- `xmu`, gear and a 2 ns step cap: no gain, or codes off by 0.02 to 0.05 LSB.
+
+bench/core_nodeset.inc is now typed out by bench/gen_core_nodeset.tcl from ngspice operating points
+of a DC slice of the present design at tt and ss_cold (`make nodeset`), and it also sets the trim
+leg's nodes. It gives 37 iterations for the operating point at ss_cold seed 1 (1330 without it)
+and 31 at tt. The trim search's slice starts from bench/trim_nodeset.inc, typed by the same script.
