@@ -264,3 +264,93 @@ on ``signoff/pending``.
        seed 2.
      - The ``model`` row at every corner, and model design runs at tt, ss_cold and ff_hot, seeds 1
        to 3.
+   * - 32
+     - CI time with the pair. A pair transient of about 1200 s and a model bench per channel at nine
+       runs would bring two-core CI from 97 to about 139 minutes, over the limit of 120.
+     - blocker
+     - One DC command bench, the trim search, gives the trim, drift, steps and the model's
+       parameters for the image from the same operating points (two ngspice runs a seed, no
+       transient). iq_works is the pair's only transient (14 periods). The pair's step bench holds
+       one copy of the bias with trim I at 0 and Q at 63. The static sweep uses 6 ns codes.
+     - The two-core CI time recorded in README.md.
+   * - 33
+     - The loads are not in the trim: each 200 ohm res_high_po draws about 0.7 %, so a current-only
+       trim leaves an image near -49 dBc, and a +-3 % trim covers only three sigma of the
+       untrimmed difference.
+     - serious
+     - The trim search reads both loads of each channel as V / I and trims the full-scale voltage
+       (steered current times both loads). The trim spans at least +-4 %.
+     - ``iq_trim``, ``trim_span`` and ``image`` over 10 seeds at ss_cold; ``image_hot`` over 3
+       at ff_hot.
+   * - 34
+     - A trim found at 27 C drifts with temperature, because the threshold part of the error
+       scales with gm/I.
+     - serious
+     - The codes are searched at 27 C and 1.8 V on the corner's process and held at the corner's
+       own temperature and supply and at the other end of the range. The image uses the corner's
+       own parameters with the 27 C codes. The search also weighs the gain that a full-scale tone
+       sees (doc/trim_leg.md), because each channel's linearity moves it away from the full-scale
+       gain by up to 0.17 % in the seed runs.
+     - ``iq_drift`` (10 seeds, ss_cold), ``iq_drift_hot`` (3 seeds, ff_hot), ``image``,
+       ``image_hot``, ``image_trim``, ``image_trim_hot``.
+   * - 35
+     - Wake from power-down at ss_cold, -40 C, takes 5 to 8 us against a 5 us goal.
+     - serious
+     - Wake limit 10 us. Power-down is not built yet.
+     - Not covered yet: the wake row comes with power-down.
+   * - 36
+     - The op-amp's always-armed start-up fights power-down.
+     - serious
+     - PD holds the start-up node at VSSA and releases it when PD falls. Not built yet.
+     - Not covered yet: pd_current and wake come with power-down.
+   * - 37
+     - Trim monotonicity: units at the copy leg's current density leave the bit-5 step with a
+       sigma of about 0.4 step, and rows without mismatch cannot see it.
+     - minor
+     - The trim units are nfet_01v8 on the NMOS side, 1 x 35 um each, mirrored from a diode of
+       nine units, so a unit's share does not move with the code or the process. The bit-5 step
+       carries about 7 % of a step at one sigma (doc/trim_leg.md). A wiring slip is planted
+       (tests/faults/trimleg_bits_exchanged.patch).
+     - ``iq_trim_step`` and ``iq_trim_step_least`` over 10 seeds at ss_cold,
+       ``iq_trim_step_hot`` over 3 at ff_hot, ``trim_step`` at tt with the planted fault.
+   * - 38
+     - pd_current depends on when it is read, and the co-simulated decoder draws no VCCD current.
+     - minor
+     - Read 20 us after PD rises, VBP and VBC pulled to VDDA, Liberty leakage printed. Not built
+       yet.
+     - Not covered yet: comes with power-down.
+   * - 39
+     - A power-down cycle row at tt without mismatch cannot fail unless wake fails.
+     - minor
+     - Dropped; wake runs after PD pulses of 0.1, 1 and 20 us. Not built yet.
+     - Not covered yet: comes with power-down.
+   * - 40
+     - The pair doubles the gate load on the op-amp's output.
+     - minor
+     - None needed: the trim sits on the NMOS side, so the op-amp sees two copy legs at every code.
+       Loop and step benches on the pair's bias.
+     - ``stability_iq`` and ``refstep_iq`` at every corner and -40, 27 and 85 C; the crossings in
+       doc/crossings.md, where the pair's step overshoots 4.1 % at ss with low passives.
+   * - 41
+     - The starting values of the whole DAC's operating point were typed from old design runs and
+       name nodes of the old reference.
+     - minor
+     - bench/gen_core_nodeset.tcl now runs a DC slice of the present design at tt and ss_cold and
+       types them out (``make nodeset``), and the same values, moved to the slice's split, start
+       the trim search.
+     - Static at ss_cold seed 1: 37 iterations for the operating point, 1330 without them, same
+       figures (doc/failures/ci-two-cores.md).
+   * - 42
+     - The corner crossings described the schematic of an old commit.
+     - minor
+     - The bias benches (loop, refstep, startup and the pair's loop and step) were run again at
+       the four crossings on the design with the trim leg.
+     - doc/crossings.md.
+   * - 43
+     - The last-column circuit fault was aimed at works_tt alone, so it was not shown that a
+       circuit fault moves the model's figure.
+     - minor
+     - None needed. A model bench run at tt with tests/faults/swarray_last_column.patch applied
+       read inl_agree_lsb 1.0106 and 1.0122 LSB at seeds 1 and 2 (limit 0.25), so the fault also
+       fails the model row.
+     - The planted fault against ``works_tt``; the model run named here (outside CI).

@@ -9,9 +9,9 @@ proc transfer {middle step} {
     lmap code [lsearch -all [lrepeat 64 x] x] {expr {$middle * (1.0 + $step * ($code - 32))}}
 }
 
-# A sweep table as the deck's wrdata writes it. Per channel: the load currents, the output
+# A sweep table as the deck's wrdata writes it, codes from first on. Per channel: the load currents, the output
 # voltages and 127 unit currents, each code's currents scaled by its own factor.
-proc sweep_file {path rows scales_i scales_q} {
+proc sweep_file {path rows scales_i scales_q {first 0}} {
     set names [list v-sweep]
     foreach channel {i q} {
         lappend names i(vreturnp_$channel) i(vreturnn_$channel) v(outp_$channel) v(outn_$channel)
@@ -22,7 +22,7 @@ proc sweep_file {path rows scales_i scales_q} {
     set channel [open $path w]
     puts $channel [join $names]
     for {set row 0} {$row < $rows} {incr row} {
-        set line [list $row]
+        set line [list [expr {$first + $row}]]
         foreach scale [list [lindex $scales_i $row] [lindex $scales_q $row]] {
             # 64 units into 200 ohm and 63 into 202 ohm, 10 uA each
             set into_p [expr {64e-5 * $scale}]
@@ -166,6 +166,17 @@ test trim-sweep-2 {each channel keeps its own codes} -body {
     list [format %.6f [lindex [dict get $record i fullscale] 10]] \
         [format %.6f [lindex [dict get $record q fullscale] 10]]
 } -result {0.515645 0.510540}
+
+test trim-sweep-held {a held code is one point at that code} -body {
+    sweep_file [file join $folder held.txt] 1 {1.0} {1.01} 35
+    set record [trim::sweep [file join $folder held.txt] 35 1]
+    list [format %.6f [lindex [dict get $record i fullscale] 0]] [format %.6f [lindex [dict get $record q fullscale] 0]]
+} -result {0.510540 0.515645}
+
+test trim-sweep-held-wrong {a held point at another code fails} -body {
+    sweep_file [file join $folder held.txt] 1 {1.0} {1.01} 35
+    trim::sweep [file join $folder held.txt] 36 1
+} -returnCodes error -match glob -result {*out of order at 35*}
 
 test trim-sweep-3 {a short sweep fails} -body {
     sweep_file [file join $folder short.txt] 40 [lrepeat 40 1.0] [lrepeat 40 1.0]

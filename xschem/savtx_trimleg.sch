@@ -426,9 +426,9 @@ C {devices/lab_pin.sym} 1820 -530 0 1 {name=l71 sig_type=std_logic lab=VSSA}
 N 1820 -580 1860 -580 {lab=VSSA}
 C {devices/lab_pin.sym} 1860 -580 0 1 {name=l72 sig_type=std_logic lab=VSSA}
 T {MTU, MTL: 63 units of two in series, bit k has
-2^k of them, mirrored from MTR and MTRL, so a unit
-carries a fixed share of the copy at every process
-and the steps stay equal. sigma(Vth) 0.57 mV a unit.} 2300 -800 0 0 0.25 0.25 {}
+2^k of them. A unit mirrors MTR and MTRL, a fixed
+share of the copy current at every process and
+code. sigma(Vth) 0.57 mV a unit.} 2300 -800 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=MSW[5:0]
 W=1
 L=0.5
@@ -451,8 +451,32 @@ N 1820 -270 1820 -250 {lab=TD5,TD4,TD3,TD2,TD1,TD0}
 C {devices/lab_pin.sym} 1820 -250 0 1 {name=l75 sig_type=std_logic lab=TD5,TD4,TD3,TD2,TD1,TD0}
 N 1820 -300 1860 -300 {lab=VSSA}
 C {devices/lab_pin.sym} 1860 -300 0 1 {name=l76 sig_type=std_logic lab=VSSA}
-T {bit k joins the diode while TRIM k
-is low, so full scale rises with the code} 2300 -330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -300 0 0 {name=MSD[5:0]
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2320 -330 2320 -350 {lab=TD5,TD4,TD3,TD2,TD1,TD0}
+C {devices/lab_pin.sym} 2320 -350 0 1 {name=l77 sig_type=std_logic lab=TD5,TD4,TD3,TD2,TD1,TD0}
+N 2280 -300 2260 -300 {lab=TRIM5,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0}
+C {devices/lab_pin.sym} 2260 -300 0 0 {name=l78 sig_type=std_logic lab=TRIM5,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0}
+N 2320 -270 2320 -250 {lab=VSSA}
+C {devices/lab_pin.sym} 2320 -250 0 1 {name=l79 sig_type=std_logic lab=VSSA}
+N 2320 -300 2360 -300 {lab=VSSA}
+C {devices/lab_pin.sym} 2360 -300 0 1 {name=l80 sig_type=std_logic lab=VSSA}
+T {bit k joins the diode through MSW while
+TRIM k is low, so full scale rises with the
+code. While it is high MSD holds the bit's
+drains at VSSA, so no node floats.} 2560 -330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -120 0 0 {name=MIP[5:0]
 W=1
 L=0.15
@@ -468,13 +492,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 N 1820 -150 1820 -170 {lab=VDDL}
-C {devices/lab_pin.sym} 1820 -170 0 1 {name=l77 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 1820 -170 0 1 {name=l81 sig_type=std_logic lab=VDDL}
 N 1780 -120 1760 -120 {lab=TRIM5,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0}
-C {devices/lab_pin.sym} 1760 -120 0 0 {name=l78 sig_type=std_logic lab=TRIM5,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0}
+C {devices/lab_pin.sym} 1760 -120 0 0 {name=l82 sig_type=std_logic lab=TRIM5,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0}
 N 1820 -90 1820 -70 {lab=EN5,EN4,EN3,EN2,EN1,EN0}
-C {devices/lab_pin.sym} 1820 -70 0 1 {name=l79 sig_type=std_logic lab=EN5,EN4,EN3,EN2,EN1,EN0}
+C {devices/lab_pin.sym} 1820 -70 0 1 {name=l83 sig_type=std_logic lab=EN5,EN4,EN3,EN2,EN1,EN0}
 N 1820 -120 1860 -120 {lab=VDDL}
-C {devices/lab_pin.sym} 1860 -120 0 1 {name=l80 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 1860 -120 0 1 {name=l84 sig_type=std_logic lab=VDDL}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 60 0 0 {name=MIN[5:0]
 W=0.5
 L=0.15
@@ -490,13 +514,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 1820 30 1820 10 {lab=EN5,EN4,EN3,EN2,EN1,EN0}
-C {devices/lab_pin.sym} 1820 10 0 1 {name=l81 sig_type=std_logic lab=EN5,EN4,EN3,EN2,EN1,EN0}
+C {devices/lab_pin.sym} 1820 10 0 1 {name=l85 sig_type=std_logic lab=EN5,EN4,EN3,EN2,EN1,EN0}
 N 1780 60 1760 60 {lab=TRIM5,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0}
-C {devices/lab_pin.sym} 1760 60 0 0 {name=l82 sig_type=std_logic lab=TRIM5,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0}
+C {devices/lab_pin.sym} 1760 60 0 0 {name=l86 sig_type=std_logic lab=TRIM5,TRIM4,TRIM3,TRIM2,TRIM1,TRIM0}
 N 1820 90 1820 110 {lab=VSSD}
-C {devices/lab_pin.sym} 1820 110 0 1 {name=l83 sig_type=std_logic lab=VSSD}
+C {devices/lab_pin.sym} 1820 110 0 1 {name=l87 sig_type=std_logic lab=VSSD}
 N 1820 60 1860 60 {lab=VSSD}
-C {devices/lab_pin.sym} 1860 60 0 1 {name=l84 sig_type=std_logic lab=VSSD}
+C {devices/lab_pin.sym} 1860 60 0 1 {name=l88 sig_type=std_logic lab=VSSD}
 T {static inverters} 2300 -40 0 0 0.25 0.25 {}
 T {CASCODE BIAS} 3000 -900 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -760 0 0 {name=MBP
@@ -514,22 +538,22 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 3120 -790 3120 -810 {lab=VDDA}
-C {devices/lab_pin.sym} 3120 -810 0 1 {name=l85 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 3120 -810 0 1 {name=l89 sig_type=std_logic lab=VDDA}
 N 3080 -760 3060 -760 {lab=VBPREF}
-C {devices/lab_pin.sym} 3060 -760 0 0 {name=l86 sig_type=std_logic lab=VBPREF}
+C {devices/lab_pin.sym} 3060 -760 0 0 {name=l90 sig_type=std_logic lab=VBPREF}
 N 3120 -730 3120 -710 {lab=VBNC}
-C {devices/lab_pin.sym} 3120 -710 0 1 {name=l87 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 3120 -710 0 1 {name=l91 sig_type=std_logic lab=VBNC}
 N 3120 -760 3160 -760 {lab=VDDA}
-C {devices/lab_pin.sym} 3160 -760 0 1 {name=l88 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 3160 -760 0 1 {name=l92 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/res_high_po.sym} 3120 -560 0 0 {name=RN
 W=0.35
 L=65
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 3120 -590 0 1 {name=l89 sig_type=std_logic lab=VBNC}
-C {devices/lab_pin.sym} 3120 -530 0 1 {name=l90 sig_type=std_logic lab=XY}
-C {devices/lab_pin.sym} 3100 -560 0 0 {name=l91 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 3120 -590 0 1 {name=l93 sig_type=std_logic lab=VBNC}
+C {devices/lab_pin.sym} 3120 -530 0 1 {name=l94 sig_type=std_logic lab=XY}
+C {devices/lab_pin.sym} 3100 -560 0 0 {name=l95 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -340 0 0 {name=MNY
 W=8
 L=4
@@ -545,13 +569,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 3120 -370 3120 -390 {lab=XY}
-C {devices/lab_pin.sym} 3120 -390 0 1 {name=l92 sig_type=std_logic lab=XY}
+C {devices/lab_pin.sym} 3120 -390 0 1 {name=l96 sig_type=std_logic lab=XY}
 N 3080 -340 3060 -340 {lab=XY}
-C {devices/lab_pin.sym} 3060 -340 0 0 {name=l93 sig_type=std_logic lab=XY}
+C {devices/lab_pin.sym} 3060 -340 0 0 {name=l97 sig_type=std_logic lab=XY}
 N 3120 -310 3120 -290 {lab=VSSA}
-C {devices/lab_pin.sym} 3120 -290 0 1 {name=l94 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 3120 -290 0 1 {name=l98 sig_type=std_logic lab=VSSA}
 N 3120 -340 3160 -340 {lab=VSSA}
-C {devices/lab_pin.sym} 3160 -340 0 1 {name=l95 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 3160 -340 0 1 {name=l99 sig_type=std_logic lab=VSSA}
 T {an eighth of the
 reference, 5 uA} 3300 -790 0 0 0.25 0.25 {}
 T {sets VDS of the
@@ -559,9 +583,9 @@ NMOS mirror bottoms} 3300 -590 0 0 0.25 0.25 {}
 T {half a row device,
 same density} 3300 -370 0 0 0.25 0.25 {}
 T {TRIM BIAS} 3000 -160 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -20 0 0 {name=MTB[1:0]
-W=1
-L=10.25
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -20 0 0 {name=MTB
+W=0.95
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -573,14 +597,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 3120 -50 3120 -70 {lab=VDDA,XTB}
-C {devices/lab_pin.sym} 3120 -70 0 1 {name=l96 sig_type=std_logic lab=VDDA,XTB}
+N 3120 -50 3120 -70 {lab=VDDA}
+C {devices/lab_pin.sym} 3120 -70 0 1 {name=l100 sig_type=std_logic lab=VDDA}
 N 3080 -20 3060 -20 {lab=VBPREF}
-C {devices/lab_pin.sym} 3060 -20 0 0 {name=l97 sig_type=std_logic lab=VBPREF}
-N 3120 10 3120 30 {lab=XTB,XT}
-C {devices/lab_pin.sym} 3120 30 0 1 {name=l98 sig_type=std_logic lab=XTB,XT}
+C {devices/lab_pin.sym} 3060 -20 0 0 {name=l101 sig_type=std_logic lab=VBPREF}
+N 3120 10 3120 30 {lab=XT}
+C {devices/lab_pin.sym} 3120 30 0 1 {name=l102 sig_type=std_logic lab=XT}
 N 3120 -20 3160 -20 {lab=VDDA}
-C {devices/lab_pin.sym} 3160 -20 0 1 {name=l99 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 3160 -20 0 1 {name=l103 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 160 0 0 {name=MTR[8:0]
 W=1
 L=17.5
@@ -596,13 +620,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 3120 130 3120 110 {lab=XT}
-C {devices/lab_pin.sym} 3120 110 0 1 {name=l100 sig_type=std_logic lab=XT}
+C {devices/lab_pin.sym} 3120 110 0 1 {name=l104 sig_type=std_logic lab=XT}
 N 3080 160 3060 160 {lab=XT}
-C {devices/lab_pin.sym} 3060 160 0 0 {name=l101 sig_type=std_logic lab=XT}
+C {devices/lab_pin.sym} 3060 160 0 0 {name=l105 sig_type=std_logic lab=XT}
 N 3120 190 3120 210 {lab=TR[8:0]}
-C {devices/lab_pin.sym} 3120 210 0 1 {name=l102 sig_type=std_logic lab=TR[8:0]}
+C {devices/lab_pin.sym} 3120 210 0 1 {name=l106 sig_type=std_logic lab=TR[8:0]}
 N 3120 160 3160 160 {lab=VSSA}
-C {devices/lab_pin.sym} 3160 160 0 1 {name=l103 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 3160 160 0 1 {name=l107 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 340 0 0 {name=MTRL[8:0]
 W=1
 L=17.5
@@ -618,12 +642,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 3120 310 3120 290 {lab=TR[8:0]}
-C {devices/lab_pin.sym} 3120 290 0 1 {name=l104 sig_type=std_logic lab=TR[8:0]}
+C {devices/lab_pin.sym} 3120 290 0 1 {name=l108 sig_type=std_logic lab=TR[8:0]}
 N 3080 340 3060 340 {lab=XT}
-C {devices/lab_pin.sym} 3060 340 0 0 {name=l105 sig_type=std_logic lab=XT}
+C {devices/lab_pin.sym} 3060 340 0 0 {name=l109 sig_type=std_logic lab=XT}
 N 3120 370 3120 390 {lab=VSSA}
-C {devices/lab_pin.sym} 3120 390 0 1 {name=l106 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 3120 390 0 1 {name=l110 sig_type=std_logic lab=VSSA}
 N 3120 340 3160 340 {lab=VSSA}
-C {devices/lab_pin.sym} 3160 340 0 1 {name=l107 sig_type=std_logic lab=VSSA}
-T {two in series, W/L of 1/20.5 on\nVBPREF: 0.49 uA into nine units} 3300 -50 0 0 0.25 0.25 {}
-T {MTR, MTRL: a unit mirrors 54 nA,\n0.135 % of full scale at ss} 3300 130 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 3160 340 0 1 {name=l111 sig_type=std_logic lab=VSSA}
+T {W/L of 1/21 on VBPREF:\n0.47 uA into nine units} 3300 -50 0 0 0.25 0.25 {}
+T {MTR, MTRL: a unit mirrors 52 nA,\n0.135 % of full scale at ss} 3300 130 0 0 0.25 0.25 {}

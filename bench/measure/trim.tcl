@@ -52,27 +52,40 @@ proc trim::vectors {} {
     return $names
 }
 
-proc trim::deck {folder conditions} {
+proc trim::deck {folder name lines} {
     variable root
-    variable codes
     global env
 
-    set sweeps {}
-    foreach {label temperature supply} $conditions {
-        lappend sweeps "option temp=$temperature" "alter vdda dc=$supply" "alter vddl dc=$supply" \
-            "dc vcode 0 [expr {$codes - 1}] 1" "wrdata trim_$label.txt [join [trim::vectors]]"
-    }
     set channel [open [file join $root bench trim.sp] r]
     set text [read $channel]
     close $channel
     set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set text [string map [list \$ROOT $root \$PDK_ROOT $pdk_root SWEEPS [join $sweeps \n]] $text]
+    set text [string map [list \$ROOT $root \$PDK_ROOT $pdk_root SWEEPS [join $lines \n]] $text]
 
-    foreach {name content} [list trim.sp $text trim_flags.cmd "*ng_script" \
+    foreach {file content} [list $name $text trim_flags.cmd "*ng_script" \
             .spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"] {
-        set channel [open [file join $folder $name] w]
+        set channel [open [file join $folder $file] w]
         puts $channel $content
         close $channel
+    }
+}
+
+# One condition's lines: temperature, both supplies, a sweep of I's code from first to last, and the
+# record.
+proc trim::condition_lines {label temperature supply first last} {
+    list "option temp=$temperature" "alter vdda dc=$supply" "alter vddl dc=$supply" \
+        "dc vcode $first $last 1" "wrdata trim_$label.txt [join [trim::vectors]]"
+}
+
+proc trim::simulate {folder name} {
+    set log [file join $folder [file rootname $name].log]
+    file delete $log
+    set here [pwd]
+    cd $folder
+    set status [catch {model::call $log ngspice -b $name} message]
+    cd $here
+    if {$status} {
+        error $message
     }
 }
 
@@ -80,19 +93,21 @@ proc trim::deck {folder conditions} {
 # One sweep's table: per channel the full-scale voltage at every code and, at every code, the 127
 # unit currents. The full-scale voltage is the differential span from code 0 to code 127, the
 # steered current times both loads, each load read as V / I at the slice's split.
-proc trim::sweep {path} {
-    variable codes
+proc trim::sweep {path {first 0} {count 64}} {
     variable channels
     variable units
     set table [wave::read $path]
     set sweep [wave::column $table v-sweep]
-    if {[llength $sweep] != $codes} {
-        error "trim: $path holds [llength $sweep] codes, expected $codes"
+    set codes [llength $sweep]
+    if {$codes != $count} {
+        error "trim: $path holds $codes codes, expected $count"
     }
-    foreach code $sweep expected [lsearch -all [lrepeat $codes x] x] {
+    set expected $first
+    foreach code $sweep {
         if {abs($code - $expected) > 1e-6} {
             error "trim: $path steps the code out of order at $code"
         }
+        incr expected
     }
     set result {}
     foreach channel $channels {
@@ -255,6 +270,9 @@ proc trim::mismatch {header} {
 # RUN
 proc trim::main {folder} {
     variable middle
+    variable codes
+    variable trim_temperature
+    variable trim_supply
     global env
 
     foreach name {SIGNOFF_TEMP SIGNOFF_VDD} {
@@ -263,23 +281,12 @@ proc trim::main {folder} {
         }
     }
     set conditions [trim::conditions $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD)]
-    trim::deck $folder $conditions
-
-    set log [file join $folder ngspice.log]
-    file delete $log
-    set here [pwd]
-    cd $folder
-    set status [catch {model::call $log ngspice -b trim.sp} message]
-    cd $here
-    if {$status} {
-        error $message
-    }
-    foreach {label temperature supply} $conditions {
-        dict set records $label [trim::sweep [file join $folder trim_$label.txt]]
-    }
 
     # SEARCH AT THE TRIM TEMPERATURE
-    set search [dict get $records search]
+    trim::deck $folder trim_search.sp \
+        [trim::condition_lines search $trim_temperature $trim_supply 0 [expr {$codes - 1}]]
+    trim::simulate $folder trim_search.sp
+    set search [trim::sweep [file join $folder trim_search.txt]]
     set fullscale_i [dict get $search i fullscale]
     set fullscale_q [dict get $search q fullscale]
     set tone_i [dict get $search i tone]
@@ -297,11 +304,18 @@ proc trim::main {folder} {
     puts "trim_code_q = $code_q"
 
     # HELD CODES
+    # One point a condition, I at its code and Q at its own through the offset.
+    set lines [list "alter voffset dc=[expr {$code_q - $code_i}]"]
+    foreach {label temperature supply} [lrange $conditions 3 end] {
+        lappend lines {*}[trim::condition_lines $label $temperature $supply $code_i $code_i]
+    }
+    trim::deck $folder trim_held.sp $lines
+    trim::simulate $folder trim_held.sp
     set drift 0.0
-    foreach label {corner other} {
-        set held [dict get $records $label]
-        set left [trim::difference_pct [lindex [dict get $held i fullscale] $code_i] \
-            [lindex [dict get $held q fullscale] $code_q]]
+    foreach {label temperature supply} [lrange $conditions 3 end] {
+        set held [trim::sweep [file join $folder trim_$label.txt] $code_i 1]
+        dict set records $label $held
+        set left [trim::difference_pct [lindex [dict get $held i fullscale] 0] [lindex [dict get $held q fullscale] 0]]
         puts [format "iq_held_%s_pct = %.5f" $label $left]
         set drift [expr {max($drift, $left)}]
     }
@@ -315,11 +329,19 @@ proc trim::main {folder} {
         return
     }
     foreach label {search corner} figure {image_trim_db image_db} {
-        set held [dict get $records $label]
+        if {$label eq "search"} {
+            set record $search
+            set at_i $code_i
+            set at_q $code_q
+        } else {
+            set record [dict get $records corner]
+            set at_i 0
+            set at_q 0
+        }
         set parameters_i [file join $folder trim_${label}_i.par]
         set parameters_q [file join $folder trim_${label}_q.par]
-        trim::write_parameters $parameters_i [dict get $held i] $code_i
-        trim::write_parameters $parameters_q [dict get $held q] $code_q
+        trim::write_parameters $parameters_i [dict get $record i] $at_i
+        trim::write_parameters $parameters_q [dict get $record q] $at_q
         puts [format "%s = %.3f" $figure [image::run [file join $folder image_$label] $parameters_i $parameters_q]]
     }
 }
