@@ -5,9 +5,11 @@ namespace eval plots {
 }
 source [file join $plots::root bench measure static.tcl]
 source [file join $plots::root bench measure dac.tcl]
+source [file join $plots::root bench measure trim.tcl]
 
 namespace eval plots {
     variable seeds 40
+    variable trim_seeds 10        ;# the trim search's mismatch seeds at seed_corner
     variable seed_corner ss_cold
     variable dnl_limit 0.5
     variable inl_limit 1.0
@@ -48,10 +50,10 @@ proc plots::view {folder} {
     return "[join $extracted {, }] extracted, other cells schematic"
 }
 
-proc plots::seed_folders {run corner count} {
+proc plots::seed_folders {run corner count {bench static}} {
     set folders {}
     for {set seed 1} {$seed <= $count} {incr seed} {
-        set folder [file join $run spec static ${corner}_sample_$seed]
+        set folder [file join $run spec $bench ${corner}_sample_$seed]
         if {![file isdirectory $folder]} {
             error "plots: no folder $folder for mismatch seed $seed of $count"
         }
@@ -441,6 +443,54 @@ proc plots::draw_spectrum {scratch spectrum note corner} {
 }
 
 # COMMAND LINE
+# TRIM TRANSFER
+# Each channel's full-scale voltage at every trim code, in percent from its own mid code, from the
+# trim search's sweep at 27 C and 1.8 V.
+proc plots::trim_transfer {folder} {
+    set record [trim::sweep [file join $folder trim_search.txt]]
+    set curves {}
+    foreach channel {i q} {
+        set fullscale [dict get $record $channel fullscale]
+        set middle [lindex $fullscale $trim::middle]
+        lappend curves [lmap value $fullscale {expr {100.0 * ($value / $middle - 1.0)}}]
+    }
+    return $curves
+}
+
+proc plots::draw_trim {scratch curves note corner} {
+    set data {}
+    foreach curve $curves {
+        set code 0
+        foreach value $curve {
+            append data [format "%d %.5f\n" $code $value]
+            incr code
+        }
+        append data "\n\n"
+    }
+    set path [file join $scratch trim.dat]
+    plots::write_file $path $data
+    set lowest [tcl::mathfunc::max {*}[lmap curve $curves {lindex $curve 0}]]
+    set highest [tcl::mathfunc::min {*}[lmap curve $curves {lindex $curve end}]]
+    set title [format "Trim transfer, %s, %d channels: code 0 at %+.2f %% or lower, code 63 at %+.2f %% or higher" \
+        $corner [llength $curves] $lowest $highest]
+    set script [plots::preamble [file join $scratch plot_trim.png] $note]
+    append script [join [list \
+        "set title [plots::quote $title]" \
+        "set bmargin 5" \
+        "set xlabel \"Trim code\"" \
+        "set ylabel \"Full-scale voltage from mid code (%)\"" \
+        "set xrange \[0:63\]" \
+        "set xtics 8" \
+        "set xtics add (63)" \
+        "set yrange \[-6:6\]" \
+        "set key top left" \
+        "plot for \[curve=0:[expr {[llength $curves] - 1}]\] [plots::quote $path] index curve with lines lw 0.6 lc rgb \"#601f4e9c\" notitle, \\" \
+        "     4 with lines dt 2 lw 1.2 lc rgb \"#c0392b\" title \"+-4 %\", \\" \
+        "     -4 with lines dt 2 lw 1.2 lc rgb \"#c0392b\" notitle" \
+        ""] \n]
+    plots::draw $scratch plot_trim $script
+}
+
 proc plots::options {arguments} {
     variable root
     set options [dict create -model {} -output [file join $root doc] -scratch [file join $root build plots]]
@@ -478,6 +528,7 @@ proc plots::options {arguments} {
 # copied out, so a bad input leaves the committed pictures as they were.
 proc plots::main {arguments} {
     variable seeds
+    variable trim_seeds
     variable seed_corner
     variable tone_points
     variable tone_cycles
@@ -501,6 +552,10 @@ proc plots::main {arguments} {
     set steps [plots::steps [wave::read [file join $dac dac.txt]]]
     set step_note "$label; whole-DAC bench, [plots::corner $dac]; [plots::view $dac]"
 
+    set trim_folders [plots::seed_folders $run $seed_corner $trim_seeds trim]
+    set curves [concat {*}[lmap folder $trim_folders {plots::trim_transfer $folder}]]
+    set trim_note "$label; trim search at 27 C and 1.8 V, $seed_corner process with mismatch, seeds 1 to $trim_seeds, both channels; [plots::view [lindex $trim_folders 0]]"
+
     set spectrum [plots::spectrum [plots::tone_record [file join $model model_tone.txt] $tone_points] \
         $tone_cycles]
     set spectrum_note "$label; real-number model, parameters from transistors at [plots::corner $model] ([plots::view $model])"
@@ -511,7 +566,8 @@ proc plots::main {arguments} {
     plots::draw_linearity $scratch $results $linearity_note $seed_corner
     plots::draw_step $scratch $steps $step_note [plots::corner $dac]
     plots::draw_spectrum $scratch $spectrum $spectrum_note [plots::corner $model]
-    foreach name {plot_transfer plot_linearity_mc plot_step plot_spectrum} {
+    plots::draw_trim $scratch $curves $trim_note $seed_corner
+    foreach name {plot_transfer plot_linearity_mc plot_step plot_spectrum plot_trim} {
         file copy -force [file join $scratch $name.png] [file join $output $name.png]
         puts [file join $output $name.png]
     }

@@ -151,4 +151,46 @@ test plots-main-1 {a run folder without records stops the script with an error} 
         [file join $cases run] {test run}
 } -returnCodes error -match glob -result {*cannot read*static.txt}
 
+# A trim search record: both channels, every code's currents scaled by 1 + step (code - 32).
+proc plots_trim_record {folder step_i step_q} {
+    set names [list v-sweep]
+    foreach channel {i q} {
+        lappend names i(vreturnp_$channel) i(vreturnn_$channel) v(outp_$channel) v(outn_$channel)
+        for {set k 0} {$k < 127} {incr k} {
+            lappend names v.xchan_$channel.vs$k#branch
+        }
+    }
+    file mkdir $folder
+    set channel [open [file join $folder trim_search.txt] w]
+    puts $channel [join $names]
+    for {set code 0} {$code < 64} {incr code} {
+        set line [list $code]
+        foreach step [list $step_i $step_q] {
+            set scale [expr {1.0 + $step * ($code - 32)}]
+            lappend line [expr {64e-5 * $scale}] [expr {63e-5 * $scale}] [expr {0.128 * $scale}] [expr {0.127 * $scale}]
+            for {set k 0} {$k < 127} {incr k} {
+                lappend line [expr {1e-5 * $scale}]
+            }
+        }
+        puts $channel [join $line]
+    }
+    close $channel
+}
+
+test plots-trim-1 {trim transfer in percent from mid code, each channel its own} -body {
+    set folder [makeDirectory plots_trim]
+    plots_trim_record $folder 0.0013 0.0015
+    lassign [plots::trim_transfer $folder] curve_i curve_q
+    list [format %.3f [lindex $curve_i 0]] [format %.3f [lindex $curve_i 32]] [format %.3f [lindex $curve_q 63]]
+} -cleanup {
+    removeDirectory plots_trim
+} -result {-4.160 0.000 4.650}
+
+test plots-trim-2 {a folder without the search record fails} -body {
+    set folder [makeDirectory plots_trim_empty]
+    plots::trim_transfer $folder
+} -cleanup {
+    removeDirectory plots_trim_empty
+} -returnCodes error -match glob -result {wave: cannot read*}
+
 cleanupTests

@@ -94,13 +94,7 @@ proc image::run {folder parameters_i parameters_q {phase_offset 0.5}} {
     model::call $log iverilog -g2012 -Wall -Wno-timescale -o $compiled {*}$overrides \
         [file join $root model savtx_dac.sv] [file join $root model savtx_iq.sv] \
         [file join $root rtl savtx_decoder.sv] [file join $root bench model savtx_iq_tb.sv]
-    set here [pwd]
-    cd $folder
-    set status [catch {model::call $log vvp -n $compiled} message]
-    cd $here
-    if {$status} {
-        error $message
-    }
+    model::call_in $folder $log vvp -n $compiled
 
     lassign [image::record $table $points] i_samples q_samples
     return [image::db $i_samples $q_samples $cycles]

@@ -285,6 +285,18 @@ proc model::call {log args} {
     return $output
 }
 
+# The same, run in folder.
+proc model::call_in {folder log args} {
+    set here [pwd]
+    cd $folder
+    set status [catch {model::call $log {*}$args} message]
+    cd $here
+    if {$status} {
+        error $message
+    }
+    return $message
+}
+
 proc model::main {folder} {
     variable root
     variable units

@@ -80,13 +80,7 @@ proc trim::condition_lines {label temperature supply first last} {
 proc trim::simulate {folder name} {
     set log [file join $folder [file rootname $name].log]
     file delete $log
-    set here [pwd]
-    cd $folder
-    set status [catch {model::call $log ngspice -b $name} message]
-    cd $here
-    if {$status} {
-        error $message
-    }
+    model::call_in $folder $log ngspice -b $name
 }
 
 # RECORDS

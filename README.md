@@ -8,6 +8,12 @@ scale of 1.27 mA is steered into two 200 ohm poly loads, so each side swings fro
 2 pF of filter input. It runs from 1.62 to 1.98 V over -40 to 85 C. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
+Savtx also comes as a matched I/Q pair, savtx_iq: two channels on one shared reference, each with
+its own decoder and its own 6-bit gain trim (TRIM_I[5:0], TRIM_Q[5:0]) of about +-4 % of full
+scale in steps near 0.13 %. The trim sits in each channel's trim leg, which mirrors the shared
+reference into that channel's manifold. The single DAC is the same circuit with one trim leg at mid
+code 32.
+
 ```
 CLK --+--> clock tree (VDDL) ------------------------------> CLKL0..7: 127 latches
       +--> kit delay cells --> DCLK
@@ -67,15 +73,18 @@ two cores with every device kept ([doc/failures/ci-two-cores.md](doc/failures/ci
 | op-amp | [xschem/savtx_opamp.sch](xschem/savtx_opamp.sch) | [schematic](doc/schematic_savtx_opamp.png) | [bench/loop.sp](bench/loop.sp) |
 | reference devices | [xschem/savtx_refdev.sch](xschem/savtx_refdev.sch) | [schematic](doc/schematic_savtx_refdev.png) | [bench/refstep.sp](bench/refstep.sp) |
 | reference loop | [spice/savtx_ref.spice](spice/savtx_ref.spice) | | [bench/startup.sp](bench/startup.sp) |
+| trim leg | [xschem/savtx_trimleg.sch](xschem/savtx_trimleg.sch), [notes](doc/trim_leg.md) | [schematic](doc/schematic_savtx_trimleg.png) | [bench/trim.sp](bench/trim.sp) |
 | manifold row | [xschem/savtx_manifold_row.sch](xschem/savtx_manifold_row.sch) | [schematic](doc/schematic_savtx_manifold_row.png) | [bench/static.sp](bench/static.sp) |
 | switch bias | [xschem/savtx_swbias.sch](xschem/savtx_swbias.sch) | [schematic](doc/schematic_savtx_swbias.png) | [bench/dac.sp](bench/dac.sp) |
 | unit switch cell | [xschem/savtx_unit_sw.sch](xschem/savtx_unit_sw.sch) | [schematic](doc/schematic_savtx_unit_sw.png) | [bench/dac.sp](bench/dac.sp) |
 | source array | [spice/savtx_srcarray.spice](spice/savtx_srcarray.spice) (typed out by [spice/gen_srcarray.tcl](spice/gen_srcarray.tcl)), drawn by [layout/savtx_srcarray.tcl](layout/savtx_srcarray.tcl) | [layout](doc/srcarray_layout.png), [notes](doc/srcarray_layout.md) | [bench/static.sp](bench/static.sp), [bench/srcarray.sp](bench/srcarray.sp) |
 | switch array | [spice/savtx_swarray.spice](spice/savtx_swarray.spice) (typed out by [spice/gen_swarray.tcl](spice/gen_swarray.tcl)) | | [bench/dac.sp](bench/dac.sp) |
 | clock and data buffers | [spice/savtx_clkdata.spice](spice/savtx_clkdata.spice) | | [bench/dac.sp](bench/dac.sp) |
-| core | [spice/savtx_core.spice](spice/savtx_core.spice) | | [bench/dac.sp](bench/dac.sp), [bench/ripple.sp](bench/ripple.sp) |
+| channel | [spice/savtx_channel.spice](spice/savtx_channel.spice) | | [bench/dac.sp](bench/dac.sp) |
+| core (single DAC) | [spice/savtx_core.spice](spice/savtx_core.spice) | | [bench/dac.sp](bench/dac.sp), [bench/ripple.sp](bench/ripple.sp) |
+| I/Q pair | [spice/savtx_iq.spice](spice/savtx_iq.spice) | | [bench/iq.sp](bench/iq.sp), [bench/loop_iq.sp](bench/loop_iq.sp), [bench/refstep_iq.sp](bench/refstep_iq.sp), [bench/trim.sp](bench/trim.sp) |
 | decoder | [rtl/savtx_decoder.sv](rtl/savtx_decoder.sv) | [routed](doc/decoder_layout.png) | [bench/decoder](bench/decoder), [flow](flow) |
-| model | [model/savtx_dac.sv](model/savtx_dac.sv) | [spectrum](doc/plot_spectrum.png) | [bench/model.sp](bench/model.sp), [bench/model](bench/model) |
+| model | [model/savtx_dac.sv](model/savtx_dac.sv), pair [model/savtx_iq.sv](model/savtx_iq.sv) | [spectrum](doc/plot_spectrum.png) | [bench/model.sp](bench/model.sp), [bench/model](bench/model), [bench/measure/image.tcl](bench/measure/image.tcl) |
 
 The measurement scripts are in [bench/measure](bench/measure) and their tests in [tests](tests).
 The design review is kept in [doc/design_review.rst](doc/design_review.rst) and the failures met

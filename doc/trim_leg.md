@@ -10,27 +10,29 @@ are shared by both channels. The single DAC is the same circuit with one leg at 
 
 The copy leg (four 10/10 lvt devices on VBPREF, cascoded from VBCREF) delivers 40 uA into node
 VBN. Below it the diode (four 8/1 cascodes on VBNC over four 15.28/4 devices) takes what the trim
-units leave. The 63 trim units sit beside the diode's lower devices on node XN, each two nfet_01v8
-of W = 1 um and L = 17.5 um in series. Bit k switches 2^k of them onto XN through one NMOS switch
-while TRIM k is low, so a higher code takes less current away from the diode and full scale rises
-with the code. Mid code 32 joins 31 units.
+units leave. The 63 trim units, each two nfet_01v8 of W = 1 um and L = 17.5 um in series, sit beside
+the diode's lower devices. Bit k joins its 2^k units to node XN through one NMOS switch (MSW) while
+TRIM k is low, so a higher code takes less current away from the diode and full scale rises with the
+code. While TRIM k is high a second switch (MSD) holds the bit's drains at VSSA, so no node floats.
+Mid code 32 joins 31 units.
 
-The units are not gated from VBN. They mirror a small diode of nine identical units (MTR and
-MTRL) that carries 0.49 uA from two lvt devices of W/L 1/20.5 on VBPREF. A unit then carries a
-fixed fraction of the copy current whatever the code, so the diode current falls by the same
-amount at every step and the transfer is straight. The first version gated the units from VBN.
-Its steps grew by 15 % across the code range, because the diode's share follows 1 / (diode plus
-units), and the unit's share of the diode moved by 21 % from ss to ff with the two devices'
-lengths (failures/trim-span-slow.md).
+The units are not gated from VBN. They mirror a small diode of nine identical units (MTR and MTRL)
+that carries 0.47 uA from one lvt device of W/L 0.95/20 on VBPREF. A unit then carries a fixed
+fraction of the copy current whatever the code, so the diode current falls by the same amount at
+every step and the transfer is straight. The first version gated the units from VBN. Its steps
+grew by 15 % across the code range, because the diode's share follows 1 / (diode plus units), and
+the unit's share of the diode moved by 21 % from ss to ff with the two devices' lengths
+(failures/trim-span-slow.md). With the bias diode the step still moves by about 12 % from ss to
+ff, with the lvt bias device against the copy.
 
 | Block | Devices | Reason |
 |---|---|---|
 | copy | MCOPY1 to 4, 10/10 lvt; MCOPYC1 to 4, 4/0.5 lvt | as the reference, so the channel's current follows IREF |
 | diode | MNC1 to 4, 8/1; MND1 to 4, 15.28/4 nf=2 | a row device's density less the 31 units of mid code |
-| trim units | MTU, MTL: 63 x 2 series, 1/17.5 | 0.135 % of full scale a unit at ss, 0.13 % +- 0.05 % at every corner |
-| trim bias | MTB: 2 x 1/10.25 lvt; MTR, MTRL: 9 units | sets the unit current from VBPREF |
-| switches | MSW: 1/0.5 nfet, one a bit | gate at VDDL when on, source at XN (about 0.3 V) |
-| inverters | MIP 1/0.15, MIN 0.5/0.15 | the bit's level on VDDL, inverted |
+| trim units | MTU, MTL: 63 x 2 in series, 1/17.5 | 0.134 % of full scale a unit at ss, 0.13 % +- 0.05 % at every corner |
+| trim bias | MTB 0.95/20 lvt; MTR, MTRL: 9 units | sets the unit current from VBPREF |
+| switches | MSW and MSD, 1/0.5 nfet, two a bit | the bit's drains to XN, or to VSSA |
+| inverters | MIP 1/0.15, MIN 0.5/0.15 | the bit's level on VDDL, inverted for MSW |
 | VBNC bias | MBP 5/10 lvt, RN, MNY 8/4 | as the single DAC had it |
 
 ## Sizing from the kit's mismatch
