@@ -330,7 +330,7 @@ on ``signoff/pending``.
      - None needed: the trim sits on the NMOS side, so the op-amp sees two copy legs at every code.
        Loop and step benches on the pair's bias.
      - ``stability_iq`` and ``refstep_iq`` at every corner and -40, 27 and 85 C; the crossings in
-       doc/crossings.md, where the pair's step overshoots 4.1 % at ss with low passives.
+       doc/crossings.md, where the pair's step overshoots 4.58 % at ss with low passives.
    * - 41
      - The starting values of the whole DAC's operating point were typed from old design runs and
        name nodes of the old reference.
@@ -354,3 +354,13 @@ on ``signoff/pending``.
        read inl_agree_lsb 1.0106 and 1.0122 LSB at seeds 1 and 2 (limit 0.25), so the fault also
        fails the model row.
      - The planted fault against ``works_tt``; the model run named here (outside CI).
+   * - 44
+     - After power-up the trim units' bias node XT charges only through MTB (0.47 uA into the gates
+       of 72 units), so at trim code 0 VBN comes within 1 % of its final value 8.2 us after a fast
+       supply ramp at ff with high passives, 85 C, where the reference current settles in 2.6 us.
+       The channel's full scale follows VBN.
+     - minor
+     - Not fixed yet. It lies inside the start-up row's 20 us but not inside the reference
+       current that the row reads. Leaving power-down is a start-up too, so the wake row must see
+       it: a start-up pull on XT comes with power-down.
+     - The trim-end runs of doc/crossings.md (outside CI). Not covered by a row yet.

@@ -9,10 +9,11 @@ four of them, outside CI.
 The figures come from two designs, and every table says which:
 
 - The loop, refstep and startup benches, and the pair benches loop_iq and refstep_iq, were run on
-  the working tree after commit b4b001a with the trim leg. There the reference is split into
-  savtx_refdev (the reference PMOS and its cascode bias) and savtx_trimleg (the PMOS copy, the
-  cascoded NMOS diode and its 6-bit trim), and the single-DAC benches hold the trim at mid code
-  32 (TRIM5 high).
+  the schematics of commit 8faa190. There the reference is split into savtx_refdev (the reference
+  PMOS and its cascode bias) and savtx_trimleg (the PMOS copy, the cascoded NMOS diode and its
+  6-bit trim). The trim units mirror a bias diode of nine units of their own, fed by MTB (0.95/20
+  lvt on VBPREF), and the MSD switches hold the drains of switched-off units at VSSA.
+  The single-DAC benches hold the trim at mid code 32 (TRIM5 high).
 - The dac, ripple and static benches were not rerun. Their figures, and the sections on static
   linearity, mismatch, the worst corner and the 1 ms ramp, are still those of the schematic of
   commit 3a9597b, which predates the extracted source array, the later unit sources and the trim
@@ -58,15 +59,15 @@ and ran
 SPICE_USERINIT_DIR=FOLDER/spice ngspice -b run.sp > run.log
 cd PROJECT_ROOT && SIGNOFF_DIR=FOLDER tclsh bench/measure/refstep.tcl
 cd PROJECT_ROOT && SIGNOFF_DIR=FOLDER tclsh bench/measure/startup.tcl
-cd PROJECT_ROOT && SIGNOFF_DIR=FOLDER tclsh bench/measure/refstep.tcl refstep_trim0.dat refstep_trim63.dat
 ```
 
-with the post script of the bench (the last line is refstep_iq's). The loop and loop_iq benches
-have no post script, and their figure is the line that the deck prints. The decks of one bench
-differ between X1 and X2 only in these header lines.
+with the post script of the bench (refstep and refstep_iq both use the first). The loop and
+loop_iq benches have no post script, and their figure is the line that the deck prints. The decks
+of one bench differ between X1 and X2 only in these header lines.
 
 | Line | X3 (from X1) | X4 (from X2) |
 |---|---|---|
+| first line (a comment) | "run at ss, 1.62 V, -40 C, res low, cap low" | "run at ff, 1.98 V, 85 C, res high, cap high" |
 | `continuous/parameters_res_*.spice` | high to low | low to high |
 | `continuous/parameters_cap_*.spice` | high to low | low to high |
 | `rescap/res_*__cap_*.spice` and `rescap/res_*__cap_*__lin.spice` | high to low | low to high |
@@ -74,22 +75,25 @@ differ between X1 and X2 only in these header lines.
 | `.param vdd` (twice) | 1.62, unchanged | 1.62 to 1.98 |
 
 The hand method was checked by running the X1 loop deck unedited in the same way. It gave the
-phase margin of the signoff run exactly (83.7695 degrees).
+phase margin of the signoff run exactly (83.626 degrees).
 
 For the trim's end codes we edited a scratch copy of the run folder once more: the TRIM0 to TRIM5
-pins of the `xtrim` line (both lines in the startup deck) were all tied to 0 for code 0 and all to
-the deck's VDDA node for code 63. The committed decks were not touched.
+pins of every `xtrim` line (both lines in the startup deck, `xtrim_i` and `xtrim_q` in the
+refstep_iq deck) were all tied to 0 for code 0 and all to the deck's VDDA node for code 63. The
+copies that read VBN added `print v(vbn)` after the operating point of the loop deck, or saved
+`v(vbn_fast)` and `v(vbn_slow)` in the startup deck and wrote them with `wrdata`. The committed
+decks were not touched.
 
-## Results on the working tree
+## Results at commit 8faa190
 
-All rows are met at every crossing. Figures are from the schematics of the working tree after
-b4b001a with the trim leg at mid code 32, from the runs above.
+All rows are met at every crossing. Figures are from the schematics of commit 8faa190 with the
+trim leg at mid code 32, from the runs above.
 
 | Bench | Figure | Limit | X1 | X2 | X3 | X4 |
 |---|---|---|---|---|---|---|
-| loop | `pm_deg` | at least 55 deg | 83.8 | 74.2 | 71.0 | 86.2 |
-| refstep | `overshoot_pct` | at most 5 % | 0.021 | 0 | 0.000 | 0.048 |
-| startup | `ready_us` | at most 20 us | 2.376 | 0.602 | 1.063 | 2.623 |
+| loop | `pm_deg` | at least 55 deg | 83.6 | 74.0 | 70.8 | 86.0 |
+| refstep | `overshoot_pct` | at most 5 % | 0.021 | 0 | 0.000 | 0.047 |
+| startup | `ready_us` | at most 20 us | 2.367 | 0.601 | 1.058 | 2.620 |
 
 Their other printed figures follow. At every crossing `ready_us` is that of the 100 ns ramp.
 
@@ -97,9 +101,15 @@ Their other printed figures follow. At every crossing `ready_us` is that of the 
 |---|---|---|---|---|
 | loop `ugf_hz` | 2.79e5 | 6.15e5 | 6.48e5 | 2.54e5 |
 | loop `dc_gain_db` | 68.8 | 75.7 | 76.3 | 67.1 |
-| startup `ready_slow_us` (10 us ramp) | 1.749 | 0.520 | 0.411 | 2.143 |
+| refstep `overshoot_up_pct` | 0.015 | -0.001 | -0.001 | 0.031 |
+| refstep `overshoot_down_pct` | 0.021 | 0 | 0.000 | 0.047 |
+| startup `ready_slow_us` (10 us ramp) | 1.745 | 0.514 | 0.409 | 2.139 |
 | startup `opamp_bias_ua` | 1.688 | 1.960 | 1.839 | 1.786 |
 | startup `reference_final_fast_ua` | 39.998 | 39.998 | 39.998 | 40.003 |
+
+The first trim leg (the working tree after commit b4b001a, without the units' own bias diode)
+read a phase margin about 0.2 degrees higher at every crossing, and overshoot and `ready_us`
+within 0.001 % and 0.009 us of these.
 
 The schematic of 3a9597b read these three figures at the same crossings:
 
@@ -109,55 +119,81 @@ The schematic of 3a9597b read these three figures at the same crossings:
 | refstep `overshoot_pct` | 0.023 | 0 | 0.000 | 0.048 |
 | startup `ready_us` | 2.198 | 1.018 | 1.086 | 2.729 |
 
-The loop and the step response are those of 3a9597b to within 0.1 degree and 0.002 %. The
-lowest phase margin is still at X3 and the largest overshoot and the slowest start-up at X4. The
+The loop and the step response are those of 3a9597b to within 0.2 degree and 0.002 %. The lowest
+phase margin is still at X3 and the largest overshoot and the slowest start-up at X4. The
 start-up time moved by up to 0.42 us (at X2) and stays far inside its 20 us.
 
 ## Trim end codes
 
 Each figure was rerun at trim codes 0 and 63 at its worst crossing (the loop at X3, refstep and
-startup at X4), from the hand-edited decks above. Schematic, working tree after b4b001a.
+startup at X4), from scratch copies of the hand-edited decks above. Schematic, commit 8faa190.
 
 | Bench | Crossing | Figure | Code 0 | Code 32 | Code 63 |
 |---|---|---|---|---|---|
-| loop | X3 | `pm_deg` | 71.0094 | 71.0094 | 71.0094 |
-| refstep | X4 | `overshoot_pct` | 0.048 | 0.048 | 0.048 |
-| startup | X4 | `ready_us` | 2.623 | 2.623 | 2.623 |
+| loop | X3 | `pm_deg` | 70.7728 | 70.7728 | 70.7728 |
+| refstep | X4 | `overshoot_pct` | 0.047 | 0.047 | 0.047 |
+| startup | X4 | `ready_us` | 2.620 | 2.620 | 2.621 |
 
-None of the three moves in its printed digits. The trim leg hangs on VBPREF and VBCREF outside
-the reference loop and changes only the current into the NMOS diode, while these benches read the
-loop and the reference PMOS current. The trim did reach VBN: in the operating point of the X3 loop
-deck VBN read 0.7218, 0.7245 and 0.7274 V at codes 0, 32 and 63. In scratch copies of the X4
-start-up deck that also wrote VBN, it settled at 0.633 V (code 0) and 0.641 V (code 63), and came
-within 1 % of its final value 1.43 and 1.45 us after the end of the 100 ns ramp and 0.96 and
-1.00 us after the 10 us ramp, ahead of the reference current. No bench judges VBN itself.
+The loop and the step response do not move in their printed digits, and the start-up time moves
+by 1 ns. The code only steers the units' current between the NMOS diode and VSSA, and the gates
+on VBPREF and VBCREF are the same at every code. The trim does reach VBN: in the operating point
+of the X3 loop deck VBN read 0.7220, 0.7247 and 0.7274 V at codes 0, 32 and 63.
+
+The copies of the start-up deck that also wrote VBN ran at X4, the worst crossing of `ready_us`,
+and at X1, with code 0 also at X2 and X3 (the X1 and X2 copies from the signoff run folders).
+The table gives VBN's final value and the time after the end of each ramp from which it stays
+within 1 % of it, beside the deck's own `ready_us` (the reference current).
+
+| Crossing | Code | VBN final | VBN, 100 ns ramp | VBN, 10 us ramp | `ready_us` |
+|---|---|---|---|---|---|
+| X4 | 0 | 0.633 V | 8.23 us | 3.85 us | 2.620 |
+| X4 | 32 | 0.638 V | 2.00 us | 1.55 us | 2.620 |
+| X4 | 63 | 0.641 V | 1.42 us | 0.96 us | 2.621 |
+| X1 | 0 | 0.665 V | 9.15 us | 5.98 us | 2.367 |
+| X1 | 32 | 0.669 V | 1.08 us | 1.11 us | 2.367 |
+| X1 | 63 | 0.673 V | 1.30 us | 0.72 us | 2.359 |
+| X2 | 0 | 0.690 V | 0.50 us | 0.49 us | 0.601 |
+| X3 | 0 | 0.722 V | 0.74 us | 0.33 us | 1.058 |
+
+At code 0 on the hot crossings VBN now settles well after the reference current. Every unit then
+takes current from the NMOS diode, and the units follow their bias diode (node XT in
+savtx_trimleg), whose gates (72 units of two 1/17.5 devices) are charged by MTB alone. In a copy at
+X4 that also wrote XT, XT stood at 0.30 V 2.5 us into the run and came within 0.1 mV of its final
+0.633 V at about 25 us, while VBN fell from 0.643 V to 0.633 V. With the first trim leg, VBN at X4
+and code 0 was within 1 % of its final value from 1.43 us after the 100 ns ramp. The longest time
+now, 9.2 us at X1, is inside the 20 us of the start-up row, but no bench judges VBN or the settling
+of full scale after start-up, and `ready_us` reads only the reference current.
 
 ## Pair benches
 
-loop_iq and refstep_iq hang the I and Q trim legs of the pair on one reference. Each deck holds
-two copies of this bias section, one with both trims at code 0 and one with both at code 63, and
-prints the worse copy. Schematic, working tree after b4b001a.
+loop_iq and refstep_iq hang the I and Q trim legs of the pair on one reference. loop_iq holds two
+copies of this bias section, one with both trims at code 0 and one with both at code 63, and
+prints the worse copy. refstep_iq holds one copy with trim I at code 0 and Q at code 63.
+Schematic, commit 8faa190.
 
 | Bench | Figure | Limit | X1 | X2 | X3 | X4 |
 |---|---|---|---|---|---|---|
-| loop_iq | `pm_deg` | at least 55 deg | 80.4 | 69.1 | 65.6 | 83.1 |
-| refstep_iq | `overshoot_pct` | at most 5 % | 0.012 | 0.442 | 4.108 | 0.035 |
-| refstep_iq | `overshoot_trim0_up_pct` | | 0.008 | -0.001 | 2.719 | 0.022 |
-| refstep_iq | `overshoot_trim0_down_pct` | | 0.012 | 0.442 | 4.108 | 0.035 |
+| loop_iq | `pm_deg` | at least 55 deg | 80.1 | 68.7 | 65.2 | 82.9 |
+| refstep_iq | `overshoot_pct` | at most 5 % | 0.012 | 0.833 | 4.576 | 0.034 |
+| refstep_iq | `overshoot_up_pct` | | 0.008 | 0.005 | 3.138 | 0.021 |
+| refstep_iq | `overshoot_down_pct` | | 0.012 | 0.833 | 4.576 | 0.034 |
 
-The copies at codes 0 and 63 gave the same figures at every crossing, as in the single DAC. The
-second trim leg on VBPREF and VBCREF costs 3.0 to 5.4 degrees of phase margin against the single
-DAC's loop. At X3 that leaves 65.6 degrees, and the pair's reference current, which settles without
-overshoot in the single refstep deck at X3, undershoots after the falling VREF step to 39.834 uA
-about 0.54 us after the edge: 4.1 % of the 4 uA step, against a limit of 5 %. No other figure
-on the working tree comes as close to its limit. The same deck at the locked corner ss_cold, which
-differs from X3 only in its high passives, read 0 % at -40 C (`signoff sim signoff/savtx.toml
-refstep_iq --corner ss_cold --at temp=-40`). The low passives make the difference, and CI never
-runs ss transistors with them.
+The two copies of loop_iq gave the same phase margin at every crossing, and at X3 scratch copies
+of refstep_iq with both trims at 0 and both at 63 read the same overshoots as the committed deck.
+The second trim leg on VBPREF and VBCREF costs 3.1 to 5.6 degrees of phase margin against the
+single DAC's loop. At X3 that leaves 65.2 degrees, and the pair's reference current, which settles
+without overshoot in the single refstep deck at X3, undershoots after the falling VREF step to
+39.815 uA about 0.55 us after the edge: 4.6 % of the 4 uA step, against a limit of 5 %. After the
+rising step it peaks at 44.124 uA (3.1 %). No other figure at commit 8faa190 comes as close to
+its limit. With the first trim leg, and the deck's two copies at codes 0 and 63, the same crossing
+read 4.108 %, and X2, the other crossing with low passives, read 0.442 % against 0.833 % now. The
+same deck at the locked corner ss_cold, which differs from X3 only in its high passives, read 0 %
+at -40 C (`signoff sim signoff/savtx.toml refstep_iq --corner ss_cold --at temp=-40`). The low
+passives make the difference, and CI never runs ss transistors with them.
 
 ## Figures from 3a9597b
 
-Not rerun on the working tree. These runs used the commands above with BENCH set to dac, ripple
+Not rerun at commit 8faa190. These runs used the commands above with BENCH set to dac, ripple
 and static (static with `--samples 0`) at commit 3a9597b, with `--at vddl=1.62` added at X2, and
 X4 also set `.param vddl` to 1.98 V by hand. The power limit applies at tt only and is shown for
 comparison. The DNL and INL limits belong to the mismatch rows, and these runs have no mismatch.
@@ -275,12 +311,12 @@ end of the ramp. The 100 ns copy in the same run read 1.500 us.
 
 ## Not run
 
-- The dac, ripple and static benches on the working tree, at any crossing. Their figures above
-  are from 3a9597b.
+- The dac, ripple and static benches at commit 8faa190, at any crossing. Their figures above are
+  from 3a9597b.
 - The ripple bench at X3 and X4, on either design.
-- The pair's whole-DAC bench (iq), and the model, decoder and flow benches, at any crossing.
-- Trim codes other than 0, 32 and 63, and the single DAC's end codes at crossings other than the
-  worst of each figure.
+- The pair's whole-DAC bench (iq), and the model, trim, decoder and flow benches, at any crossing.
+- Trim codes other than 0, 32 and 63, the single DAC's end codes at crossings other than the worst
+  of each figure, and VBN at codes 32 and 63 at X2 and X3.
 - Crossings with tt process or nominal passives, the sf and fs processes, and the other
   supply and temperature pairs (for example ss at 1.98 V or ff at 1.98 V and -40 C).
 - Mismatch at the crossings, and more than ten seeds at tt and ff_hot.
@@ -289,15 +325,15 @@ end of the ramp. The 100 ns copy in the same run read 1.500 us.
 ## Run times
 
 Wall-clock times of one run, with other work sharing the machine. The first five rows are from
-the working tree, the rest from 3a9597b.
+commit 8faa190, the rest from 3a9597b.
 
 | Bench | Time a run |
 |---|---|
-| loop | 2 to 4 s |
-| refstep | 11 to 14 s |
-| startup | 47 to 70 s |
+| loop | 2 to 5 s |
+| refstep | 12 to 16 s |
+| startup | 51 to 93 s |
 | loop_iq | 13 to 19 s |
-| refstep_iq | 67 to 95 s |
+| refstep_iq | 29 to 43 s |
 | static (3a9597b) | 2.2 to 2.7 min |
 | static, tight tolerances (3a9597b) | 8.6 to 9.4 min |
 | dac (3a9597b) | 6.3 to 7.0 min |

@@ -62,3 +62,21 @@ over 0.2 % (60 dB of image). The tone's gain weighs each unit by sqrt(1 - x^2), 
 value at which the unit switches. The two gains differ by each channel's own linearity, and at ss
 seed 8 they differed by 0.17 %: a search on the full scale alone left 0.04 % of full scale and an
 image of 59.5 dB, while this search leaves 0.09 % and 0.08 % and an image near 67 dB.
+
+Design runs of the committed trim leg (`signoff sim signoff/savtx.toml trim --corner C --samples N`,
+extracted source arrays, other blocks schematic, at the design of commit 2bda8e6):
+
+| Figure | Limit | ss_cold, 10 seeds | ff_hot, 3 seeds |
+|---|---|---|---|
+| Difference before trim | printed | 0.30 to 1.97 % | 0.35 to 2.02 % |
+| Difference after trim, 27 C | 0.1 % | 0.010 to 0.061 % | 0.001 to 0.067 % |
+| Difference with the codes held, worst of two ends | 0.3 % | 0.035 to 0.171 % | 0.042 to 0.101 % |
+| Largest step | 0.18 % | 0.138 to 0.159 % | 0.155 to 0.177 % |
+| Smallest step | 0.08 % | 0.112 to 0.128 % | 0.125 to 0.143 % |
+| Smaller half span | 4 % | 4.09 to 4.18 % | 4.60 to 4.68 % |
+| Image at the corner's temperature | 50 dB | 57.7 to 79.2 dB | 64.0 to 70.7 dB |
+| Image at 27 C | 60 dB | 63.8 to 91.5 dB | 64.8 to 81.0 dB |
+
+The span at ss is the tightest margin (2 %), and the largest step at ff the next (1.7 %). Both
+move with the step size, which MTB sets, so a larger span costs step margin at ff and the
+reverse.

@@ -19,3 +19,7 @@ scale of the untrimmed design at tt. On the slice the steps read 0.14 % at tt, 0
 0.155 % at ff (27 C), and the span is at least 4.09 % below and above mid code at ss. The ratio
 still moves mid code's full scale by -0.43 % (ff) to +0.47 % (ss) from the untrimmed design; the
 fullscale rows at mid code hold with that.
+
+## Later
+The units now mirror a bias diode of their own instead of taking their gate from VBN, which makes
+the steps equal across the code range and halves their spread over process (doc/trim_leg.md).
