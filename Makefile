@@ -21,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 4000000)}' /proc/meminfo); \
 	echo $$(( memory < cores ? (memory > 0 ? memory : 1) : cores )))
 
-.PHONY: all netlists typed schematic-images layout antenna layout-image decoder-image demo static test unit signoff clean
+.PHONY: all netlists typed schematic-images layout antenna layout-image decoder-image demo static pair test unit signoff clean
 
 all: netlists typed decoder layout
 
@@ -135,6 +135,10 @@ demo: all
 CORNER ?= tt
 static: all
 	signoff sim signoff/savtx.toml static --corner $(CORNER) --samples 0
+
+# The I/Q pair's rows, outside CI for now: with them two-core CI ran past its limit.
+pair: all
+	signoff run -j $(JOBS) signoff/pair/savtx_iq.toml
 
 unit:
 	tclsh tests/all.tcl

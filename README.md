@@ -128,11 +128,20 @@ sign-off, these stay open:
 - Density rules were not run on the drawn array (they apply to a finished tile), and the wiring
   from the manifold to the array and from the array to the switch array is neither drawn nor
   estimated.
-- The corner crossings were last run on the schematic of commit 3a9597b
-  ([doc/crossings.md](doc/crossings.md)), before the drawn array and the model.
-- The static and dac benches start from typed-out operating-point values. At tt seed 2 these left
-  the reference drifting within the simulator's tolerance and moved the model deck's transistor
-  INL by 0.0034 LSB, so the static figures may carry an error of that order
+- The corner crossings of the bias benches (loop, refstep, startup and the pair's loop and step)
+  were run on the schematic of commit 8faa190; the dac, ripple and static figures there are still
+  those of commit 3a9597b ([doc/crossings.md](doc/crossings.md)). The pair's step overshoots
+  4.58 % at ss with low passives, against 5 %.
+- The static and dac benches start from operating-point values typed out by
+  bench/gen_core_nodeset.tcl from a DC slice of the present design. At tt seed 2 the earlier
+  values left the reference drifting within the simulator's tolerance and moved the model deck's
+  transistor INL by 0.0034 LSB, so the static figures may carry an error of that order
   ([doc/failures/model-operating-point-drift.md](doc/failures/model-operating-point-drift.md)).
+- After power-up the trim units' bias settles slowly: at trim code 0, VBN takes up to 8.2 us to
+  come within 1 % of final at the ff, 85 C crossing, where the reference current takes 2.6 us. No
+  row reads it yet ([doc/design_review.rst](doc/design_review.rst), row 44).
+- The trim's margins are thin: its smaller half span is 4.09 % at ss (limit 4 %) and its largest
+  step 0.177 % at ff (limit 0.18 %) in the design runs of [doc/trim_leg.md](doc/trim_leg.md).
+- The trim leg, the reference and the pair's floorplan are not drawn.
 - The hold margin at the latches moves with the simulator's time step; its lowest CI figure is
   1.68 ns at ff_hot, against the 1 ns of the timing plan.
