@@ -30,41 +30,60 @@ CODE[6:0] --> savtx_decoder (SystemVerilog, registers on DCLK)
 
 ## Results
 
-Figures from the CI run of commit bd96a3b (`bash .ci/run` on a clean clone with two cores),
-which ended SIGNOFF PASS for signoff/savtx.toml and signoff/savtx_array.toml. The dac, static,
-ripple and model benches simulate the source array as Magic extracts it and the other blocks from
-their schematics. The loop, refstep and startup benches hold no array. signoff's own table
-labels every analog row "met on the schematic", because part of each netlist is schematic. The
-datasheet has the full table, the mismatch runs, the model and the plots.
+Figures from the CI run of commit 2bda8e6 (`taskset -c 0,1 bash .ci/run` on a clean clone, two
+cores), which ended SIGNOFF PASS for signoff/savtx.toml and signoff/savtx_array.toml. In that
+commit the I/Q pair's rows were still in signoff/savtx.toml; they ran and passed, and they have
+since moved to their own configuration (see Pending). The dac, static, ripple and model benches
+simulate the source array as Magic extracts it and the other blocks, the trim leg at mid code
+among them, from their schematics. The loop, refstep and startup benches hold no array. signoff's
+own table labels every analog row "met on the schematic", because part of each netlist is
+schematic. The datasheet has the full table, the mismatch runs, the model, the pair and the plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| Settled error over the code sequence | 0.5 LSB | 0.0072 | 0.0045 | 0.0149 | extracted |
+| Settled error over the code sequence | 0.5 LSB | 0.0073 | 0.0045 | 0.0150 | extracted |
 | Settling of the full-scale steps | 40 ns | 4.03 | 4.25 | 4.18 | extracted |
-| Power from VDDA and VDDL, sine code | 6 mW (tt) | 3.40 | 3.02 | 3.80 | extracted |
-| Full scale at code 127 | 1.2319 to 1.3081 mA | 1.2703 | 1.2667 | 1.2773 | extracted |
-| DNL / INL, worst of 40 seeds | 0.5 / 1.0 LSB | | 0.034 / 0.393 | | extracted |
-| Full scale, lowest of 40 seeds | 1.2319 mA | | 1.2434 | | extracted |
-| Ripple at 1 MHz for 50 mV on VDDA | 2.5 mV | 0.40 | 0.51 | 0.32 | extracted |
-| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 80.6 | 76.3 | 86.5 | extracted |
-| Reference loop phase margin, worst of -40/27/85 C | 55 deg | 79.1 | 82.5 | 74.5 | schematic |
-| Reference step overshoot | 5 % | 0.003 | 0.023 | 0.000 | schematic |
-| Start-up to 1 % of VREF/RSET | 20 us | 1.74 | 2.20 | 1.54 | schematic |
-| Model INL against transistors, worst of 3 seeds | 0.25 LSB | 0.0037 | 0.0031 | 0.0080 | model and extracted |
-| SFDR at 1.001 MHz on the model, worst of 3 seeds (stretch) | 45 dBc | 54.4 | 52.2 | 56.0 | model |
+| Power from VDDA and VDDL, sine code | 6 mW (tt) | 3.42 | 3.05 | 3.81 | extracted |
+| Full scale at code 127 | 1.2319 to 1.3081 mA | 1.2746 | 1.2760 | 1.2774 | extracted |
+| DNL / INL, worst of 40 seeds | 0.5 / 1.0 LSB | | 0.032 / 0.303 | | extracted |
+| Full scale, lowest of 40 seeds | 1.2319 mA | | 1.2566 | | extracted |
+| Ripple at 1 MHz for 50 mV on VDDA | 2.5 mV | 0.42 | 0.53 | 0.34 | extracted |
+| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 79.7 | 75.1 | 85.2 | extracted |
+| Reference loop phase margin, worst of -40/27/85 C | 55 deg | 78.8 | 82.3 | 74.2 | schematic |
+| Reference step overshoot | 5 % | 0.003 | 0.021 | 0.000 | schematic |
+| Start-up to 1 % of VREF/RSET | 20 us | 1.59 | 2.37 | 1.51 | schematic |
+| Model INL against transistors, worst of 3 seeds | 0.25 LSB | 0.0037 | 0.0035 | 0.0081 | model and extracted |
+| SFDR at 1.001 MHz on the model, worst of 3 seeds (stretch) | 45 dBc | 58.0 | 56.3 | 58.9 | model |
 | Decoder mismatches / unknown bits after reset | 0 / 0 | 0 / 0 | | | RTL |
 | Decoder setup / hold slack, slow and fast corners, routing violations | 0 ns / 0 ns / 0 | 7.66 / 1.28 / 0 | | | routed |
 
-The drawn array alone has no DRC error, no antenna violation, matches its schematic, and spreads
-its unit currents by at most 0.83 % (one sigma) against its own limit of 1.5 %. Each of the four
-planted faults (a decoder column swap, a Miller capacitor left at one unit, the last column's CB
-tied to CT15, and a source site drawn as a tied dummy) is caught.
+The I/Q pair in the same run (trim search on the pair's DC slice with the extracted source arrays,
+model image, the pair's transient and bias benches on schematics):
 
-That CI run took 97 minutes under `taskset -c 6,7`, so that `make test` gave signoff two jobs,
-against CI's limit of 120. The run of the commit before it, which differs only in the model
-bench's starting values, took 98 minutes the same way. A whole-DAC transient holds about 2.9 GB,
-so `make test` limits signoff's jobs by free memory as well as cores. The benches were made to fit
-two cores with every device kept ([doc/failures/ci-two-cores.md](doc/failures/ci-two-cores.md)).
+| Row | Limit | Worst | Where | View |
+|---|---|---|---|---|
+| Channels' error in one transient | 0.5 LSB | 0.0029 | tt | extracted |
+| Full-scale voltage difference before trim (printed) | | 1.97 % | ss_cold, 10 seeds | extracted |
+| Difference after the trim search, 27 C | 0.1 % | 0.061 % | ss_cold, 10 seeds | extracted |
+| Difference with the codes held at both temperature ends | 0.3 % | 0.171 % / 0.101 % | ss_cold 10 / ff_hot 3 seeds | extracted |
+| Largest trim step | 0.18 % | 0.159 % / 0.177 % | ss_cold 10 / ff_hot 3 seeds | extracted |
+| Smallest trim step | 0.08 % | 0.112 % | ss_cold, 10 seeds | extracted |
+| Smaller half span of the trim | 4 % | 4.09 % | ss_cold, 10 seeds | extracted |
+| Image at the corner's temperature | 50 dB | 57.7 / 64.0 | ss_cold 10 / ff_hot 3 seeds | model |
+| Image at 27 C | 60 dB | 63.8 / 64.8 | ss_cold 10 / ff_hot 3 seeds | model |
+| Shared loop phase margin, trims 0 and 63 | 55 deg | 68.8 | ff_hot, -40 C | schematic |
+| Shared reference step overshoot | 5 % | 0.75 % | ff_hot, -40 C | schematic |
+
+The drawn array alone has no DRC error, no antenna violation, matches its schematic, and spreads
+its unit currents by at most 0.83 % (one sigma) against its own limit of 1.5 %. Each of the five
+planted faults (a decoder column swap, a Miller capacitor left at one unit, the last column's CB
+tied to CT15, two trim bits' units exchanged, and a source site drawn as a tied dummy) is caught.
+
+That CI run took 121 minutes (7273 s) under `taskset -c 0,1`, so that `make test` gave signoff two jobs,
+against CI's limit of 120; the run of the commit before this work (b4b001a) took 98 minutes the
+same way. A whole-DAC transient holds about 2.9 GB and the pair's about 6.5 GB, so `make test`
+limits signoff's jobs by free memory as well as cores
+([doc/failures/ci-two-cores.md](doc/failures/ci-two-cores.md)).
 
 ## Blocks
 
@@ -98,8 +117,9 @@ make test     # the measurement tests, the array's antenna ratios, then signoff 
 ```
 
 `make test` is what CI runs (`bash .ci/run`, which also installs the Debian packages that it
-needs). Only a configuration whose last line is SIGNOFF PASS is signed off. Other targets while
-designing: `make demo` (the whole DAC at tt), `make static CORNER=tt` (one static sweep without
+needs). Only a configuration whose last line is SIGNOFF PASS is signed off. The I/Q pair's rows are
+in signoff/pair/savtx_iq.toml and run by `make pair`, outside CI for now (see Pending). Other
+targets while designing: `make demo` (the whole DAC at tt), `make static CORNER=tt` (one static sweep without
 mismatch), `make flow` (the decoder through the OpenROAD flow), `make antenna` (Magic's antenna
 ratios on the drawn array, also part of `make test`), `make schematic-images`,
 `make layout-image`, `make decoder-image` and `make datasheet-plots LABEL="CI run of ..."` (the
@@ -121,9 +141,14 @@ Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow s
 
 ## Pending
 
-[signoff/pending](signoff/pending) lists what is not met or not built yet, and CI prints it; it
-holds no row now. SIGNOFF OPEN would mean that every failing item is on that list. Outside the
-sign-off, these stay open:
+[signoff/pending](signoff/pending) lists what is not met or not built yet, and CI prints it. It
+holds no row of the specification now. SIGNOFF OPEN would mean that every failing item is on that
+list. Outside the sign-off, these stay open:
+
+- The I/Q pair's rows are not in CI. With them, CI of commit 2bda8e6 on two cores took 121
+  minutes, over CI's limit of 120 and the 100 that we keep as a margin, so they moved to
+  signoff/pair/savtx_iq.toml (`make pair`). Without them CI is estimated at about 106 minutes on
+  two cores, not measured. Their figures below come from that CI run, where they all passed.
 
 - Density rules were not run on the drawn array (they apply to a finished tile), and the wiring
   from the manifold to the array and from the array to the switch array is neither drawn nor

@@ -20,6 +20,7 @@ current from an off-chip resistor.
 | CLK | input | 20 MHz clock; the cells switch on its falling edge |
 | CODE[6:0] | input | offset-binary code, launched 1 ns or more after CLK's falling edge |
 | RST_N | input | asynchronous reset of the decoder to code 0 |
+| TRIM[5:0] | input | gain trim, static VDDL levels; code 32 (TRIM[5] high) gives the untrimmed full scale |
 | VREF | input | reference voltage, 0.40 V through 1 kohm |
 | RSET | analog | off-chip 10 kohm to ground with its pad capacitance; IREF = VREF / RSET |
 | OUTP, OUTN | output | differential output, 0 to 254 mV on each side |
@@ -44,8 +45,9 @@ The corners of the tables below are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C
 
 ## Performance
 
-Every figure below comes from the CI run of commit bd96a3b (`bash .ci/run` on a clean clone with
-two cores), which ended SIGNOFF PASS for both configurations. The dac, static, ripple and model benches
+Every figure below comes from the CI run of commit 2bda8e6 (`bash .ci/run` on a clean clone with
+two cores), which ended SIGNOFF PASS for both configurations. The single DAC runs its trim leg at
+mid code 32. The dac, static, ripple and model benches
 simulate the source array as Magic extracts it (capacitance only) and every other block from its
 schematic; they are marked "extracted". The loop, refstep and startup benches hold no array and
 are marked "schematic". Rows marked "printed" are figures that the benches print beside the rows.
@@ -53,30 +55,30 @@ are marked "schematic". Rows marked "printed" are figures that the benches print
 | Parameter | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | Resolution | | 7 bits | | | |
-| Full scale at code 127 | 1.2319 to 1.3081 mA | 1.2703 | 1.2667 | 1.2773 | extracted |
-| Full scale at code 0, sign reversed | 1.2319 to 1.3081 mA | 1.2704 | 1.2668 | 1.2775 | extracted |
-| DNL, no mismatch (printed) | | 0.0010 LSB | 0.0007 LSB | 0.0028 LSB | extracted |
-| INL, no mismatch (printed) | | 0.0032 LSB | 0.0024 LSB | 0.0073 LSB | extracted |
-| Settled error over the code sequence | 0.5 LSB | 0.0072 | 0.0045 | 0.0149 | extracted |
+| Full scale at code 127 | 1.2319 to 1.3081 mA | 1.2746 | 1.2760 | 1.2774 | extracted |
+| Full scale at code 0, sign reversed | 1.2319 to 1.3081 mA | 1.2748 | 1.2761 | 1.2779 | extracted |
+| DNL, no mismatch (printed) | | 0.0032 LSB | 0.0046 LSB | 0.0113 LSB | extracted |
+| INL, no mismatch (printed) | | 0.0058 LSB | 0.0059 LSB | 0.0162 LSB | extracted |
+| Settled error over the code sequence | 0.5 LSB | 0.0073 | 0.0045 | 0.0150 | extracted |
 | Settling of the 0 to 127 and 127 to 0 steps to 0.5 LSB | 40 ns | 4.03 | 4.25 | 4.18 | extracted |
-| Power from VDDA and VDDL, full-scale sine code | 6 mW at tt | 3.40 | 3.02 | 3.80 | extracted |
+| Power from VDDA and VDDL, full-scale sine code | 6 mW at tt | 3.42 | 3.05 | 3.81 | extracted |
 | Power from VCCD (printed) | | 0.015 mW | 0.012 mW | 0.020 mW | extracted |
-| Hold margin at the latches (printed) | 1 ns in the timing plan | 2.31 ns | 3.60 ns | 1.68 ns | extracted |
-| Output ripple for 50 mV of 1 MHz on VDDA | 2.5 mV | 0.40 | 0.51 | 0.32 | extracted |
-| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 80.6 | 76.3 | 86.5 | extracted |
-| Reference loop phase margin at -40/27/85 C | 55 deg | 79.1/80.3/81.0 | 82.5/83.4/83.8 | 74.5/76.2/78.1 | schematic |
-| Reference step overshoot, worst of -40/27/85 C | 5 % | 0.003 | 0.023 | 0.000 | schematic |
-| Start-up to 1 % of VREF/RSET, worst of -40/27/85 C and two ramps | 20 us | 1.74 | 2.20 | 1.54 | schematic |
-| Model INL against transistor INL, worst of 3 seeds | 0.25 LSB | 0.0037 | 0.0031 | 0.0080 | model and extracted |
-| SFDR at 1.001 MHz, 20 MS/s, worst of 3 seeds (stretch) | 45 dBc | 54.4 | 52.2 | 56.0 | model |
+| Hold margin at the latches (printed) | 1 ns in the timing plan | 2.31 ns | 3.72 ns | 1.68 ns | extracted |
+| Output ripple for 50 mV of 1 MHz on VDDA | 2.5 mV | 0.42 | 0.53 | 0.34 | extracted |
+| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 79.7 | 75.1 | 85.2 | extracted |
+| Reference loop phase margin at -40/27/85 C | 55 deg | 78.8/80.2/80.9 | 82.3/83.3/83.6 | 74.2/76.0/78.0 | schematic |
+| Reference step overshoot, worst of -40/27/85 C | 5 % | 0.003 | 0.021 | 0.000 | schematic |
+| Start-up to 1 % of VREF/RSET, worst of -40/27/85 C and two ramps | 20 us | 1.59 | 2.37 | 1.51 | schematic |
+| Model INL against transistor INL, worst of 3 seeds | 0.25 LSB | 0.0037 | 0.0035 | 0.0081 | model and extracted |
+| SFDR at 1.001 MHz, 20 MS/s, worst of 3 seeds (stretch) | 45 dBc | 58.0 | 56.3 | 58.9 | model |
 
 Mismatch, 40 fixed seeds at ss_cold (extracted array):
 
 | Parameter | Limit | Worst | Range |
 |---|---|---|---|
-| DNL | 0.5 LSB | 0.034 (seed 13) | 0.019 to 0.034 |
-| INL | 1.0 LSB | 0.393 (seed 2) | 0.076 to 0.393 |
-| Full scale | 1.2319 to 1.3081 mA | 1.2434 (seed 34) | 1.2434 to 1.2828 |
+| DNL | 0.5 LSB | 0.032 (seed 15) | 0.021 to 0.032 |
+| INL | 1.0 LSB | 0.303 (seed 29) | 0.066 to 0.303 |
+| Full scale | 1.2319 to 1.3081 mA | 1.2566 (seed 34) | 1.2566 to 1.2956 |
 
 The drawn source array alone (signoff/savtx_array.toml, same run) has no DRC error and matches
 its schematic in LVS. The one-sigma spread of its 127 unit currents is at most 0.83 % in three
@@ -120,17 +122,17 @@ and seed that signoff gives it: the static staircase of all 128 codes with CLK h
 
 | Parameter | How it is read | tt sample 1 |
 |---|---|---|
-| I_k, 127 values | both switch currents of cell k at code 127, where every unit drives OUTP | sum 1.2785 mA |
+| I_k, 127 values | both switch currents of cell k at code 127, where every unit drives OUTP | sum 1.2800 mA |
 | V_read | OUTP at code 127 | |
-| G | least-squares slope of every unit's current over every code against its side's voltage | 14.1 nS |
+| G | least-squares slope of every unit's current over every code against its side's voltage | 14.5 nS |
 | R (each side) | side voltage over the current of its switches, OUTP at code 127 and OUTN at code 0 | |
 | tau, delay | the last crossings of 50 % and 10 % of the remaining step, averaged over both steps | 0.49 ns, 0.63 ns |
 
 It then runs the model under Icarus over the 128 codes and over 4096 samples of a 205-cycle tone
 (1.0010 MHz at 20 MS/s), and compares the model's end-point INL with the staircase's at every
-code. Over the nine runs of the CI run the largest difference was 0.0080 LSB (ff_hot, seed 2).
-G reads 13.5 to 14.1 nS at tt, 10.3 to 10.9 nS at ss_cold and 27.3 to 28.1 nS at ff_hot, tau
-0.45 to 0.52 ns, and the delay 0.44 ns (ff_hot) to 1.10 ns (ss_cold). G stands for every change of a unit's current that follows the code, and over the whole swing it
+code. Over the nine runs of the CI run the largest difference was 0.0081 LSB (ff_hot, seed 1).
+G reads 14.5 to 15.1 nS at tt, 11.4 to 11.8 nS at ss_cold and 27.6 to 28.5 nS at ff_hot, tau
+0.46 to 0.52 ns, and the delay 0.44 ns (ff_hot) to 1.10 ns (ss_cold). G stands for every change of a unit's current that follows the code, and over the whole swing it
 is a few nA, so a slow drift of the reference after the operating point reads as conductance
 (failures/model-operating-point-drift.md). The SFDR is that of the period means of the model's
 output, so it holds the static mismatch and the output conductance but none of the glitch energy
@@ -142,7 +144,7 @@ rtl/savtx_decoder.sv goes through the stock OpenROAD flow on sky130_fd_sc_hd (fl
 `make flow`) at 50 ns. The flow repairs the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C)
 Liberty corners with a 5 % derate. CODE is constrained from CLK's falling edge and the outputs
 against CLK's edges, with the six delay cells as DCLK's source latency (flow/savtx_decoder.sdc).
-In the CI run of bd96a3b the worst setup slack was 7.66 ns (slow corner), the worst hold slack
+In the CI run of 2bda8e6 the worst setup slack was 7.66 ns (slow corner), the worst hold slack
 1.28 ns (fast corner), and detailed routing left no violation. The block holds 120 cells, taps
 and buffers included, in a core of about 47 by 47 um.
 
@@ -151,14 +153,79 @@ and buffers included, in a core of about 47 by 47 um.
 The Icarus bench checks all 128 codes against a reference thermometer decode, and the reset test
 finds no unknown output bit after reset from an unknown state; both read 0 in the same run.
 
+## I/Q pair
+
+savtx_iq (spice/savtx_iq.spice) holds two channels on one reference. The op-amp and the reference
+PMOS with its cascode bias are shared. Each channel has its own trim leg, which mirrors VBPREF
+into that channel's NMOS diode and so sets its manifold, and its own decoder, switch bias, arrays,
+clock tree and loads. CLK and RST_N are shared, so both channels retime on the same edge.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA, VSSA, VDDL, VCCD, VSSD, VSSO | supply | as the single DAC, shared by both channels |
+| CLK, RST_N | input | as the single DAC, shared |
+| CODE_I[6:0], CODE_Q[6:0] | input | each channel's offset-binary code |
+| TRIM_I[5:0], TRIM_Q[5:0] | input | static VDDL levels; full scale rises with the code, 32 is the untrimmed full scale |
+| VREF, RSET | input, analog | as the single DAC, one pair for both channels |
+| OUTP_I, OUTN_I, OUTP_Q, OUTN_Q | output | each channel's differential output |
+
+### Gain trim
+
+A trim code takes a share of the channel's copy current away from its NMOS diode, and every
+current of the channel follows (doc/trim_leg.md). One step is 0.133 % of full scale at ss and
+0.150 % at ff without mismatch, and the steps are equal across the range. The single DAC runs its
+trim leg at mid code 32, where full scale is that of the untrimmed design within 0.5 % over the
+corners.
+
+The trim is found once, as a tester would, at 27 C and 1.8 V on the corner's process, and then
+held. The trim search (bench/trim.sp) solves a DC slice of the pair (the shared reference, both
+trim legs, both manifolds, both drawn source arrays with every drain through its on switch, both
+pairs of loads) at all 64 codes, and reads each channel's full-scale voltage as its steered
+current times its two loads. The search weighs the full-scale difference against 0.1 % and the
+difference of the gain that a full-scale tone sees against 0.2 %, and sets the pair of codes that
+keeps the larger ratio smallest. The codes are then held at the corner's own temperature and
+supply and at the other end of the temperature range. The model's parameters for both channels
+come from the same operating points, and the pair model (model/savtx_iq.sv) gives the image of a
+complex tone of 1.001 MHz at 20 MS/s.
+
+Figures of the CI run of commit 2bda8e6, in which the pair's rows were still part of
+signoff/savtx.toml (they now run by `make pair`). The trim search holds the extracted source
+arrays and the other blocks as schematics; the image is the model's; the pair's bias benches are
+schematic.
+
+| Figure | Limit | ss_cold, 10 seeds | ff_hot, 3 seeds | View |
+|---|---|---|---|---|
+| Full-scale voltage difference before trim, 27 C (printed) | | 0.30 to 1.97 % | 0.35 to 2.02 % | extracted |
+| Difference after the trim search, 27 C | 0.1 % | 0.010 to 0.061 % | 0.001 to 0.067 % | extracted |
+| Difference with the codes held, worse of the two temperature ends | 0.3 % | 0.035 to 0.171 % | 0.042 to 0.101 % | extracted |
+| Largest trim step | 0.18 % | 0.138 to 0.159 % | 0.155 to 0.177 % | extracted |
+| Smallest trim step | 0.08 % | 0.112 to 0.128 % | | extracted |
+| Smaller half span of the trim | 4 % | 4.09 to 4.18 % | | extracted |
+| Image, codes from 27 C, parameters at the corner's temperature | 50 dB | 57.7 to 79.2 dB | 64.0 to 70.7 dB | model |
+| Image at 27 C | 60 dB | 63.8 to 91.5 dB | 64.8 to 81.0 dB | model |
+
+Without mismatch the smallest step reads 0.141 % at tt. Both channels converted their own code
+sequences in one transient at tt with a settled error of at most 0.0029 LSB (extracted arrays).
+The shared reference loop, loaded by both channels with the trims at 0 and 63, keeps a phase
+margin of at least 68.8 degrees (ff_hot, -40 C), and a reference step overshoots by at most
+0.75 % (ff_hot, -40 C), at every corner and at -40, 27 and 85 C (schematic).
+
+![Trim transfer of both channels over 10 seeds at ss_cold](plot_trim.png)
+
 ## Open items
 
 - Density rules were not run on the source array. The wiring from the manifold to the array and
   from the array to the switch array is neither drawn nor estimated.
-- The static and dac benches start from typed-out operating-point values, which at tt seed 2 moved
-  the model deck's transistor INL by 0.0034 LSB (failures/model-operating-point-drift.md). The
-  static figures above may carry an error of that order.
-- The corner crossings were run outside CI on the schematic of commit 3a9597b (doc/crossings.md),
-  before the drawn array and the model.
+- The static and dac benches start from operating-point values typed out from a DC slice of the
+  design. At tt seed 2 earlier such values moved the model deck's transistor INL by 0.0034 LSB
+  (failures/model-operating-point-drift.md), so the static figures above may carry an error of that
+  order.
+- The corner crossings of the bias benches were run outside CI on the schematic of commit 8faa190
+  (doc/crossings.md). The pair's reference step overshoots 4.58 % at ss with low passives. The
+  dac, ripple and static benches there are still those of commit 3a9597b.
+- The pair's rows are outside CI for now (`make pair`): with them two-core CI took longer than its
+  120 minutes.
+- After power-up the trim units' bias settles slowly: at trim code 0, VBN comes within 1 % of final
+  8.2 us after a fast ramp at the ff, 85 C crossing (doc/crossings.md).
 - The hold margin moves with the simulator's time step (1.51 to 2.61 ns at tt over three decks);
   its lowest CI figure is 1.68 ns at ff_hot.
