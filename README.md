@@ -78,6 +78,7 @@ The drawn array alone has no DRC error, no antenna violation, matches its schema
 its unit currents by at most 0.83 % (one sigma) against its own limit of 1.5 %. Each of the five
 planted faults (a decoder column swap, a Miller capacitor left at one unit, the last column's CB
 tied to CT15, two trim bits' units exchanged, and a source site drawn as a tied dummy) is caught.
+The trim fault now runs with the pair's rows (`make pair`).
 
 That CI run took 121 minutes (7273 s) under `taskset -c 0,1`, so that `make test` gave signoff two jobs,
 against CI's limit of 120; the run of the commit before this work (b4b001a) took 98 minutes the
