@@ -21,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/MemAvailable/ {print int($$2 / 4000000)}' /proc/meminfo); \
 	echo $$(( memory < cores ? (memory > 0 ? memory : 1) : cores )))
 
-.PHONY: all netlists typed schematic-images layout antenna layout-image decoder-image demo static pair test unit signoff clean
+.PHONY: all netlists typed schematic-images layout antenna layout-image decoder-image demo static test unit signoff clean
 
 all: netlists typed decoder layout
 
@@ -136,19 +136,29 @@ CORNER ?= tt
 static: all
 	signoff sim signoff/savtx.toml static --corner $(CORNER) --samples 0
 
-# The I/Q pair's rows, outside CI for now: with them two-core CI ran past its limit.
-pair: all
-	signoff run -j $(JOBS) signoff/pair/savtx_iq.toml
-
 unit:
 	tclsh tests/all.tcl
 
-test: all unit antenna
+# The unit tests, the antenna check (about two minutes of Magic) and every configuration but the
+# main one run beside the main configuration, so that no core waits on a two-core machine. Their
+# logs follow the main run's output.
+MAIN_CONFIG := signoff/savtx.toml
+OTHER_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
+test: all
 	$(MAKE) -B typed
 	git diff --exit-code -- $(TYPED)
-	status=0; \
-	for config in $(CONFIGS); do \
-	    signoff run -j $(JOBS) $$config || status=1; \
+	mkdir -p build/logs
+	status=0; pids=""; \
+	$(MAKE) --no-print-directory unit antenna > build/logs/checks.log 2>&1 & pids="$$pids $$!"; \
+	for config in $(OTHER_CONFIGS); do \
+	    signoff run -j $(JOBS) $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run -j $(JOBS) $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "== unit tests and antenna check"; cat build/logs/checks.log; \
+	for config in $(OTHER_CONFIGS); do \
+	    echo "== $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

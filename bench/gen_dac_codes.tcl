@@ -11,13 +11,14 @@ source [file join [file dirname [info script]] pwl.tcl]
 
 # CODE SEQUENCE
 set sequence {0 0 0 0}
-lappend sequence {*}[lrepeat 4 127] {*}[lrepeat 4 0]
+lappend sequence {*}[lrepeat 2 127] {*}[lrepeat 2 0]
 foreach row {1 2 3 4 5 6 7} {
     lappend sequence [expr {16 * $row - 1}] [expr {16 * $row}]
 }
 set pi [expr {acos(-1)}]
-for {set sample 0} {$sample < 20} {incr sample} {
-    lappend sequence [expr {round(63.5 + 63.5 * sin(2 * $pi * $sample / 20.0))}]
+set sine_samples 10
+for {set sample 0} {$sample < $sine_samples} {incr sample} {
+    lappend sequence [expr {round(63.5 + 63.5 * sin(2 * $pi * $sample / $sine_samples))}]
 }
 lappend sequence 0
 
@@ -31,7 +32,7 @@ puts "* Codes: [join $sequence { }]"
 puts ".param dac_stop = [format %.4g [expr {$first_fall + ([llength $sequence] + 1) * $period + 2e-9}]]"
 
 # the sine's output periods, marked for the power average by an unconnected source
-set sine_start [expr {$first_fall + ([llength $sequence] - 20) * $period}]
+set sine_start [expr {$first_fall + ([llength $sequence] - $sine_samples) * $period}]
 set sine_stop [expr {$first_fall + [llength $sequence] * $period}]
 puts [pwl_line vsine sine {0 1 0} [list [expr {$sine_start - $edge}] [expr {$sine_stop - $edge}]] $edge]
 

@@ -15,8 +15,11 @@ set steps [expr {[lindex $argv 0] eq "steps"}]
 # time points a code (bench-time-steps.md). The decks cap the step at 1 ns instead. Each edge is
 # centred where the old 2 ns linear edge crossed half-way, so the code column crosses k - 0.5 at
 # the same times and the post scripts' windows are unchanged.
+# A time constant of 0.1 ns puts a whole edge between two time points. Against 0.4 ns it took 8 %
+# of the transient iterations away and moved no code by more than 0.002 LSB (static deck of
+# 2bda8e6 run by hand with signoff's flags, ss_cold seed 1).
 set edge 2e-9
-set tau 0.4e-9
+set tau 0.1e-9
 
 # CODE TIMING
 # At a row boundary fifteen column lines fall as a row line rises. The 1 ns steps either pass over

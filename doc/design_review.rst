@@ -222,8 +222,9 @@ on ``signoff/pending``.
        as the RTL does, would not show it.
      - serious
      - The switch array ties CB of column 15 to VSSD, and row 7 reads RB from VSSD.
-     - ``works_tt`` (the dac bench visits codes 16r - 1 and 16r); the planted fault
-       ``tests/faults/swarray_last_column.patch`` must fail it.
+     - ``works_tt`` (the dac bench visits codes 16r - 1 and 16r) and ``dnl_tt`` (the static bench
+       at tt: 1.00003 LSB with the fault in a signoff sim run on the schematic); the planted fault
+       ``tests/faults/swarray_last_column.patch`` is aimed at ``dnl_tt``, one static run.
    * - 28
      - The decoder's outputs must change after the latches close on CLK's rise and settle 10 ns
        before its fall, while its own clock is CLK through six delay cells whose delay spans
@@ -353,7 +354,7 @@ on ``signoff/pending``.
      - None needed. A model bench run at tt with tests/faults/swarray_last_column.patch applied
        read inl_agree_lsb 1.0106 and 1.0122 LSB at seeds 1 and 2 (limit 0.25), so the fault also
        fails the model row.
-     - The planted fault against ``works_tt``; the model run named here (outside CI).
+     - The planted fault against ``dnl_tt``; the model run named here (outside CI).
    * - 44
      - After power-up the trim units' bias node XT charges only through MTB (0.47 uA into the gates
        of 72 units), so at trim code 0 VBN comes within 1 % of its final value 8.2 us after a fast
