@@ -101,6 +101,17 @@ $(LAYOUT): layout/savtx_srcarray.tcl
 	    || { cat build/layout/magic.log; exit 1; }
 	test -s $@ || { cat build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 
+# DRAWN UNIT SWITCH CELL
+.PHONY: unit-sw-layout
+unit-sw-layout: build/layout/savtx_unit_sw.gds
+
+build/layout/savtx_unit_sw.gds: layout/savtx_unit_sw.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/unit_sw.log 2>&1 \
+	    || { cat build/layout/unit_sw.log; exit 1; }
+	test -s $@ || { cat build/layout/unit_sw.log; echo "magic wrote no $@"; exit 1; }
+
 # Antenna ratios of the drawn array: signoff's DRC leaves antennas out, so Magic's antennacheck
 # runs with the kit's rules. A log without the count fails.
 antenna: $(LAYOUT) layout/antenna.tcl
