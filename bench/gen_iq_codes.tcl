@@ -12,7 +12,7 @@ source [file join [file dirname [info script]] pwl.tcl]
 # CODE SEQUENCES
 # Q converts the codes of I rotated by half the list, so the two channels never hold the same
 # code in one period.
-set codes_i {0 127 0 15 16 47 48 64 63 96 95 112 127 0}
+set codes_i {0 127 0 15 16 63 64 112 127 0}
 set half [expr {[llength $codes_i] / 2}]
 set codes_q [concat [lrange $codes_i $half end] [lrange $codes_i 0 [expr {$half - 1}]]]
 set sequence_i [concat [lrepeat $reset_periods 0] $codes_i]

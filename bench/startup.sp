@@ -56,7 +56,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdda_fast) v(vdda_slow) @m.xref_fast.xdev.xmrefc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_fast.xdev.xmrefc2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_fast.xdev.xmrefc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_fast.xdev.xmrefc4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xdev.xmrefc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xdev.xmrefc2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xdev.xmrefc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xdev.xmrefc4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xamp.xmpb1.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 5n 50u uic
+tran 5n 50u 0 50n uic
 let target_current_wave = 0 * v(vdda_fast) + target_current
 let supply = v(vdda_fast)
 let reference_current = @m.xref_fast.xdev.xmrefc1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xref_fast.xdev.xmrefc2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xref_fast.xdev.xmrefc3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xref_fast.xdev.xmrefc4.msky130_fd_pr__pfet_01v8_lvt[id]

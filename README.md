@@ -96,7 +96,7 @@ limits signoff's jobs by free memory as well as cores
 | trim leg | [xschem/savtx_trimleg.sch](xschem/savtx_trimleg.sch), [notes](doc/trim_leg.md) | [schematic](doc/schematic_savtx_trimleg.png) | [bench/trim.sp](bench/trim.sp) |
 | manifold row | [xschem/savtx_manifold_row.sch](xschem/savtx_manifold_row.sch) | [schematic](doc/schematic_savtx_manifold_row.png) | [bench/static.sp](bench/static.sp) |
 | switch bias | [xschem/savtx_swbias.sch](xschem/savtx_swbias.sch) | [schematic](doc/schematic_savtx_swbias.png) | [bench/dac.sp](bench/dac.sp) |
-| unit switch cell | [xschem/savtx_unit_sw.sch](xschem/savtx_unit_sw.sch) | [schematic](doc/schematic_savtx_unit_sw.png) | [bench/dac.sp](bench/dac.sp) |
+| unit switch cell | [xschem/savtx_unit_sw.sch](xschem/savtx_unit_sw.sch), drawn by [layout/savtx_unit_sw.tcl](layout/savtx_unit_sw.tcl) | [schematic](doc/schematic_savtx_unit_sw.png), [layout](doc/unit_sw_layout.png), [notes](doc/unit_sw_layout.md) | [bench/dac.sp](bench/dac.sp) |
 | source array | [spice/savtx_srcarray.spice](spice/savtx_srcarray.spice) (typed out by [spice/gen_srcarray.tcl](spice/gen_srcarray.tcl)), drawn by [layout/savtx_srcarray.tcl](layout/savtx_srcarray.tcl) | [layout](doc/srcarray_layout.png), [notes](doc/srcarray_layout.md) | [bench/static.sp](bench/static.sp), [bench/srcarray.sp](bench/srcarray.sp) |
 | switch array | [spice/savtx_swarray.spice](spice/savtx_swarray.spice) (typed out by [spice/gen_swarray.tcl](spice/gen_swarray.tcl)) | | [bench/dac.sp](bench/dac.sp) |
 | clock and data buffers | [spice/savtx_clkdata.spice](spice/savtx_clkdata.spice) | | [bench/dac.sp](bench/dac.sp) |
@@ -118,12 +118,12 @@ make test     # the measurement tests, the array's antenna ratios, then signoff 
 ```
 
 `make test` is what CI runs (`bash .ci/run`, which also installs the Debian packages that it
-needs). Only a configuration whose last line is SIGNOFF PASS is signed off. The I/Q pair's rows are
-in signoff/pair/savtx_iq.toml and run by `make pair`, outside CI for now (see Pending). Other
+needs). Only a configuration whose last line is SIGNOFF PASS is signed off. Other
 targets while designing: `make demo` (the whole DAC at tt), `make static CORNER=tt` (one static sweep without
 mismatch), `make flow` (the decoder through the OpenROAD flow), `make antenna` (Magic's antenna
 ratios on the drawn array, also part of `make test`), `make schematic-images`,
-`make layout-image`, `make decoder-image` and `make datasheet-plots LABEL="CI run of ..."` (the
+`make layout-image`, `make decoder-image`, `make unit-sw-layout` (the drawn unit switch cell, not
+yet simulated) and `make datasheet-plots LABEL="CI run of ..."` (the
 committed pictures; gnuplot and ImageMagick).
 
 The project needs `signoff`, the team's sign-off command, beside xschem, ngspice 45, Verilator,
@@ -146,11 +146,6 @@ Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow s
 holds no row of the specification now. SIGNOFF OPEN would mean that every failing item is on that
 list. Outside the sign-off, these stay open:
 
-- The I/Q pair's rows are not in CI. With them, CI of commit 2bda8e6 on two cores took 121
-  minutes, over CI's limit of 120 and the 100 that we keep as a margin, so they moved to
-  signoff/pair/savtx_iq.toml (`make pair`). Without them CI is estimated at about 106 minutes on
-  two cores, not measured. Their figures below come from that CI run, where they all passed.
-
 - Density rules were not run on the drawn array (they apply to a finished tile), and the wiring
   from the manifold to the array and from the array to the switch array is neither drawn nor
   estimated.
@@ -168,6 +163,11 @@ list. Outside the sign-off, these stay open:
   row reads it yet ([doc/design_review.rst](doc/design_review.rst), row 44).
 - The trim's margins are thin: its smaller half span is 4.09 % at ss (limit 4 %) and its largest
   step 0.177 % at ff (limit 0.18 %) in the design runs of [doc/trim_leg.md](doc/trim_leg.md).
+- The unit switch cell is drawn ([doc/unit_sw_layout.md](doc/unit_sw_layout.md)) but has no
+  configuration yet, and every bench still runs its schematic. In a scratch configuration its
+  extraction made a static run at tt about a fifth longer. The switch array's estimates of the
+  CLKL and row-line wiring assume smaller cells and are three to five times below what a row of
+  drawn cells puts on those lines (signoff/pending).
 - The trim leg, the reference and the pair's floorplan are not drawn.
 - The hold margin at the latches moves with the simulator's time step; its lowest CI figure is
   1.68 ns at ff_hot, against the 1 ns of the timing plan.

@@ -131,7 +131,10 @@ because the switch gated by GP now lands on OUTN.
 ## Not done
 
 - No bench simulates the extracted cell. The models configuration still runs the schematic, so
-  the hold margin and the GP and GN edges have not been rerun with the cell's wiring.
+  the hold margin and the GP and GN edges have not been rerun with the cell's wiring. In a scratch
+  copy of the configuration that gave the cell its layout key, one static run at tt took 135 s
+  against 111 s with the schematic cell (two signoff sim runs side by side, commit 60d758d). The
+  extraction holds 133 capacitors a cell, so every whole-DAC run would grow by about a fifth.
 - The wire loads in spice/gen_swarray.tcl assume cells of 12 by 8 um, 0.15 fF/um and a fan-in
   from the source pitch, which gives 32 fF for a CLKL or RT line. The drawn cell tiles at the
   source pitch, and a row of drawn cells loads these lines three to five times as much.

@@ -86,3 +86,53 @@ bench/core_nodeset.inc is now typed out by bench/gen_core_nodeset.tcl from ngspi
 of a DC slice of the present design at tt and ss_cold (`make nodeset`), and it also sets the trim
 leg's nodes. It gives 37 iterations for the operating point at ss_cold seed 1 (1330 without it)
 and 31 at tt. The trim search's slice starts from bench/trim_nodeset.inc, typed by the same script.
+
+## Later: the pair back in CI
+In the two-core run of 2bda8e6 (121 minutes) the run folders' times add up to 13489 s of one core:
+static 6125 (43 runs), model 1857, dac 1551, trim 795, ripple 788, startup 584, iq 454,
+refstep_iq 363, loop_iq 160, refstep 113, flow 112 and loop 24, and the planted faults 564. Two
+stretches left a core idle. The last-column fault's dac run (486 s) ran alone at the end, and
+before signoff started, the antenna check (132 s of Magic) and the unit tests ran on one core.
+
+Tried on scratch copies of the static deck of 2bda8e6, run by hand with signoff's flags (ss_cold
+seed 1 unless named, transient iterations from `rusage`):
+
+| Change | Iterations | Worst code moved |
+|---|---|---|
+| none (tanh edges of 0.4 ns, 1 ns cap) | 5744 | |
+| edges of 0.2 ns | 5282 | 0.002 LSB |
+| edges of 0.1 ns | 5289 | 0.002 LSB |
+| edges of 0.05 ns | 5415 | 0.005 LSB |
+| edges of 0.8 ns | 5749 | 0.006 LSB |
+| 0.5 ns cap | 8202 | 0.024 LSB |
+| 0.7 ns cap | 6509 | 0.003 LSB |
+| edges of 0.1 ns, 1.5 ns cap | 4522 | 0.012 LSB |
+| edges of 0.1 ns, gear, 1.5, 2 or 3 ns cap | 4434, 3613, 3191 | 0.083, 0.017, 0.069 LSB |
+| code lines held (no edge at all) | 1600 | |
+
+Codes are compared by the post script's own window averages against the unchanged deck. Quiet
+time points cost two iterations each, so the 127 code changes cost about 4100 of the 5744.
+A cap above 1 ns leaves the settling of the bias and cascode nodes after each edge
+under-resolved, and the codes move. At ff_hot the 0.1 ns edges saved nothing (5425 against 5427).
+
+What changed:
+- The staircases of the static and model benches switch with a 0.1 ns time constant, so that a
+  whole edge falls between two time points.
+- The dac sequence holds 127 and 0 for two periods instead of four, and its sine has 10 samples
+  instead of 20: 33 codes instead of 47. A signoff sim run at tt (schematic) read 0.00619 LSB of
+  error, 4.0293 ns of settling and 3.4256 mW, where the old sequence read 0.00728 LSB, 4.0294 ns
+  and 3.4217 mW, in 284 s.
+- The last-column fault is aimed at a row of our own, dnl_tt (the static bench at tt, one run),
+  instead of works_tt. With the fault applied it reads 1.00003 LSB.
+- `make test` runs the unit tests, the antenna check and the array's configuration beside the main
+  configuration's signoff run.
+- The startup, refstep and refstep_iq benches gave ngspice no largest step, so it took TSTEP (5 and
+  2 ns) as one and the startup runs held 10032 time points over 50 us. With 50 ns and 10 ns the
+  nine startup runs took 8 to 11 s each where they had taken 51 to 60 s, and read ready_us within
+  0.02 us of the old runs; the refstep and refstep_iq runs took 3 to 12 s where refstep_iq had
+  taken 40 s, with the same overshoots to 0.001 % (signoff sim beside a CI run, schematic).
+- The pair's transient converts 10 codes on each channel instead of 14. At tt it read 0.0032 LSB
+  (0.0029 before).
+- A ripple run of 1.2 us instead of 1.5 us was tried and dropped: its last microsecond then
+  starts 0.2 us after the tones, and it read 10 % less ripple and 1.2 to 2.3 dB more rejection
+  than the 1.5 us runs, so the start of the tones had not died away.
