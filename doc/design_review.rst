@@ -271,9 +271,12 @@ on ``signoff/pending``.
      - blocker
      - One DC command bench, the trim search, gives the trim, drift, steps and the model's
        parameters for the image from the same operating points (two ngspice runs a seed, no
-       transient). iq_works is the pair's only transient (14 periods). The pair's step bench holds
-       one copy of the bias with trim I at 0 and Q at 63. The static sweep uses 6 ns codes.
-     - The two-core CI time recorded in README.md.
+       transient). iq_works is the pair's only transient (10 periods). The pair's step bench holds
+       one copy of the bias with trim I at 0 and Q at 63. The static sweep uses 6 ns codes with
+       0.1 ns edges, the dac sequence 33 codes, the start-up and step benches a largest time step
+       above TSTEP, and the last-column fault one static run.
+     - Two-core clean-clone CI runs: 2bda8e6 with the pair took 121 minutes, 099bce7 92 and
+       d220ccc 90, each SIGNOFF PASS (README.md).
    * - 33
      - The loads are not in the trim: each 200 ohm res_high_po draws about 0.7 %, so a current-only
        trim leaves an image near -49 dBc, and a +-3 % trim covers only three sigma of the

@@ -30,29 +30,28 @@ CODE[6:0] --> savtx_decoder (SystemVerilog, registers on DCLK)
 
 ## Results
 
-Figures from the CI run of commit 2bda8e6 (`taskset -c 0,1 bash .ci/run` on a clean clone, two
-cores), which ended SIGNOFF PASS for signoff/savtx.toml and signoff/savtx_array.toml. In that
-commit the I/Q pair's rows were still in signoff/savtx.toml; they ran and passed, and they have
-since moved to their own configuration (see Pending). The dac, static, ripple and model benches
-simulate the source array as Magic extracts it and the other blocks, the trim leg at mid code
-among them, from their schematics. The loop, refstep and startup benches hold no array. signoff's
-own table labels every analog row "met on the schematic", because part of each netlist is
-schematic. The datasheet has the full table, the mismatch runs, the model, the pair and the plots.
+Figures from the CI run of commit d220ccc (`taskset -c 2,3 bash .ci/run` on a clean clone, two
+cores), which ended SIGNOFF PASS for signoff/savtx.toml and signoff/savtx_array.toml, the I/Q
+pair's rows included. The dac, static, ripple and model benches simulate the source array as Magic
+extracts it and the other blocks, the trim leg at mid code among them, from their schematics. The
+loop, refstep and startup benches hold no array. signoff's own table labels every analog row "met
+on the schematic", because part of each netlist is schematic. The datasheet has the full table,
+the mismatch runs, the model, the pair and the plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| Settled error over the code sequence | 0.5 LSB | 0.0073 | 0.0045 | 0.0150 | extracted |
+| Settled error over the code sequence | 0.5 LSB | 0.0062 | 0.0038 | 0.0127 | extracted |
 | Settling of the full-scale steps | 40 ns | 4.03 | 4.25 | 4.18 | extracted |
-| Power from VDDA and VDDL, sine code | 6 mW (tt) | 3.42 | 3.05 | 3.81 | extracted |
+| Power from VDDA and VDDL, sine code | 6 mW (tt) | 3.43 | 3.06 | 3.82 | extracted |
 | Full scale at code 127 | 1.2319 to 1.3081 mA | 1.2746 | 1.2760 | 1.2774 | extracted |
-| DNL / INL, worst of 40 seeds | 0.5 / 1.0 LSB | | 0.032 / 0.303 | | extracted |
+| DNL / INL, worst of 40 seeds | 0.5 / 1.0 LSB | | 0.032 / 0.300 | | extracted |
 | Full scale, lowest of 40 seeds | 1.2319 mA | | 1.2566 | | extracted |
 | Ripple at 1 MHz for 50 mV on VDDA | 2.5 mV | 0.42 | 0.53 | 0.34 | extracted |
 | Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 79.7 | 75.1 | 85.2 | extracted |
 | Reference loop phase margin, worst of -40/27/85 C | 55 deg | 78.8 | 82.3 | 74.2 | schematic |
 | Reference step overshoot | 5 % | 0.003 | 0.021 | 0.000 | schematic |
-| Start-up to 1 % of VREF/RSET | 20 us | 1.59 | 2.37 | 1.51 | schematic |
-| Model INL against transistors, worst of 3 seeds | 0.25 LSB | 0.0037 | 0.0035 | 0.0081 | model and extracted |
+| Start-up to 1 % of VREF/RSET | 20 us | 1.58 | 2.37 | 1.50 | schematic |
+| Model INL against transistors, worst of 3 seeds | 0.25 LSB | 0.0037 | 0.0030 | 0.0081 | model and extracted |
 | SFDR at 1.001 MHz on the model, worst of 3 seeds (stretch) | 45 dBc | 58.0 | 56.3 | 58.9 | model |
 | Decoder mismatches / unknown bits after reset | 0 / 0 | 0 / 0 | | | RTL |
 | Decoder setup / hold slack, slow and fast corners, routing violations | 0 ns / 0 ns / 0 | 7.66 / 1.28 / 0 | | | routed |
@@ -62,7 +61,7 @@ model image, the pair's transient and bias benches on schematics):
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| Channels' error in one transient | 0.5 LSB | 0.0029 | tt | extracted |
+| Channels' error in one transient | 0.5 LSB | 0.0032 | tt | extracted |
 | Full-scale voltage difference before trim (printed) | | 1.97 % | ss_cold, 10 seeds | extracted |
 | Difference after the trim search, 27 C | 0.1 % | 0.061 % | ss_cold, 10 seeds | extracted |
 | Difference with the codes held at both temperature ends | 0.3 % | 0.171 % / 0.101 % | ss_cold 10 / ff_hot 3 seeds | extracted |
@@ -72,19 +71,21 @@ model image, the pair's transient and bias benches on schematics):
 | Image at the corner's temperature | 50 dB | 57.7 / 64.0 | ss_cold 10 / ff_hot 3 seeds | model |
 | Image at 27 C | 60 dB | 63.8 / 64.8 | ss_cold 10 / ff_hot 3 seeds | model |
 | Shared loop phase margin, trims 0 and 63 | 55 deg | 68.8 | ff_hot, -40 C | schematic |
-| Shared reference step overshoot | 5 % | 0.75 % | ff_hot, -40 C | schematic |
+| Shared reference step overshoot | 5 % | 0.755 % | ff_hot, -40 C | schematic |
 
 The drawn array alone has no DRC error, no antenna violation, matches its schematic, and spreads
 its unit currents by at most 0.83 % (one sigma) against its own limit of 1.5 %. Each of the five
 planted faults (a decoder column swap, a Miller capacitor left at one unit, the last column's CB
 tied to CT15, two trim bits' units exchanged, and a source site drawn as a tied dummy) is caught.
-The trim fault now runs with the pair's rows (`make pair`).
 
-That CI run took 121 minutes (7273 s) under `taskset -c 0,1`, so that `make test` gave signoff two jobs,
-against CI's limit of 120; the run of the commit before this work (b4b001a) took 98 minutes the
-same way. A whole-DAC transient holds about 2.9 GB and the pair's about 6.5 GB, so `make test`
-limits signoff's jobs by free memory as well as cores
-([doc/failures/ci-two-cores.md](doc/failures/ci-two-cores.md)).
+That CI run took 90 minutes (5429 s) under `taskset -c 2,3`, so that `make test` gave
+signoff two jobs, against CI's limit of 120 and the 100 that we keep as a margin. For its first 26
+minutes it shared the machine with the same run of 099bce7, which lacked the last two cuts and
+took 92 minutes (5542 s), also SIGNOFF PASS. The two-core run of 2bda8e6, the first
+with the pair's rows, took 121 minutes, and that of b4b001a, before the pair, 98 minutes. A
+whole-DAC transient holds about 2.9 GB and the pair's about 6.5 GB, so `make test` limits
+signoff's jobs by free memory as well as cores. Where the time went and what cut it is in
+[doc/failures/ci-two-cores.md](doc/failures/ci-two-cores.md).
 
 ## Blocks
 
@@ -170,4 +171,4 @@ list. Outside the sign-off, these stay open:
   drawn cells puts on those lines (signoff/pending).
 - The trim leg, the reference and the pair's floorplan are not drawn.
 - The hold margin at the latches moves with the simulator's time step; its lowest CI figure is
-  1.68 ns at ff_hot, against the 1 ns of the timing plan.
+  1.75 ns at ff_hot, against the 1 ns of the timing plan.

@@ -45,7 +45,7 @@ The corners of the tables below are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C
 
 ## Performance
 
-Every figure below comes from the CI run of commit 2bda8e6 (`bash .ci/run` on a clean clone with
+Every figure below comes from the CI run of commit d220ccc (`bash .ci/run` on a clean clone with
 two cores), which ended SIGNOFF PASS for both configurations. The single DAC runs its trim leg at
 mid code 32. The dac, static, ripple and model benches
 simulate the source array as Magic extracts it (capacitance only) and every other block from its
@@ -57,27 +57,27 @@ are marked "schematic". Rows marked "printed" are figures that the benches print
 | Resolution | | 7 bits | | | |
 | Full scale at code 127 | 1.2319 to 1.3081 mA | 1.2746 | 1.2760 | 1.2774 | extracted |
 | Full scale at code 0, sign reversed | 1.2319 to 1.3081 mA | 1.2748 | 1.2761 | 1.2779 | extracted |
-| DNL, no mismatch (printed) | | 0.0032 LSB | 0.0046 LSB | 0.0113 LSB | extracted |
-| INL, no mismatch (printed) | | 0.0058 LSB | 0.0059 LSB | 0.0162 LSB | extracted |
-| Settled error over the code sequence | 0.5 LSB | 0.0073 | 0.0045 | 0.0150 | extracted |
+| DNL, no mismatch (printed) | | 0.0040 LSB | 0.0023 LSB | 0.0129 LSB | extracted |
+| INL, no mismatch (printed) | | 0.0058 LSB | 0.0039 LSB | 0.0161 LSB | extracted |
+| Settled error over the code sequence | 0.5 LSB | 0.0062 | 0.0038 | 0.0127 | extracted |
 | Settling of the 0 to 127 and 127 to 0 steps to 0.5 LSB | 40 ns | 4.03 | 4.25 | 4.18 | extracted |
-| Power from VDDA and VDDL, full-scale sine code | 6 mW at tt | 3.42 | 3.05 | 3.81 | extracted |
-| Power from VCCD (printed) | | 0.015 mW | 0.012 mW | 0.020 mW | extracted |
-| Hold margin at the latches (printed) | 1 ns in the timing plan | 2.31 ns | 3.72 ns | 1.68 ns | extracted |
+| Power from VDDA and VDDL, full-scale sine code | 6 mW at tt | 3.43 | 3.06 | 3.82 | extracted |
+| Power from VCCD (printed) | | 0.017 mW | 0.013 mW | 0.023 mW | extracted |
+| Hold margin at the latches (printed) | 1 ns in the timing plan | 2.22 ns | 4.11 ns | 1.75 ns | extracted |
 | Output ripple for 50 mV of 1 MHz on VDDA | 2.5 mV | 0.42 | 0.53 | 0.34 | extracted |
 | Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 79.7 | 75.1 | 85.2 | extracted |
 | Reference loop phase margin at -40/27/85 C | 55 deg | 78.8/80.2/80.9 | 82.3/83.3/83.6 | 74.2/76.0/78.0 | schematic |
 | Reference step overshoot, worst of -40/27/85 C | 5 % | 0.003 | 0.021 | 0.000 | schematic |
-| Start-up to 1 % of VREF/RSET, worst of -40/27/85 C and two ramps | 20 us | 1.59 | 2.37 | 1.51 | schematic |
-| Model INL against transistor INL, worst of 3 seeds | 0.25 LSB | 0.0037 | 0.0035 | 0.0081 | model and extracted |
+| Start-up to 1 % of VREF/RSET, worst of -40/27/85 C and two ramps | 20 us | 1.58 | 2.37 | 1.50 | schematic |
+| Model INL against transistor INL, worst of 3 seeds | 0.25 LSB | 0.0037 | 0.0030 | 0.0081 | model and extracted |
 | SFDR at 1.001 MHz, 20 MS/s, worst of 3 seeds (stretch) | 45 dBc | 58.0 | 56.3 | 58.9 | model |
 
 Mismatch, 40 fixed seeds at ss_cold (extracted array):
 
 | Parameter | Limit | Worst | Range |
 |---|---|---|---|
-| DNL | 0.5 LSB | 0.032 (seed 15) | 0.021 to 0.032 |
-| INL | 1.0 LSB | 0.303 (seed 29) | 0.066 to 0.303 |
+| DNL | 0.5 LSB | 0.032 (seed 22) | 0.019 to 0.032 |
+| INL | 1.0 LSB | 0.300 (seed 29) | 0.066 to 0.300 |
 | Full scale | 1.2319 to 1.3081 mA | 1.2566 (seed 34) | 1.2566 to 1.2956 |
 
 The drawn source array alone (signoff/savtx_array.toml, same run) has no DRC error and matches
@@ -131,7 +131,7 @@ and seed that signoff gives it: the static staircase of all 128 codes with CLK h
 It then runs the model under Icarus over the 128 codes and over 4096 samples of a 205-cycle tone
 (1.0010 MHz at 20 MS/s), and compares the model's end-point INL with the staircase's at every
 code. Over the nine runs of the CI run the largest difference was 0.0081 LSB (ff_hot, seed 1).
-G reads 14.5 to 15.1 nS at tt, 11.4 to 11.8 nS at ss_cold and 27.6 to 28.5 nS at ff_hot, tau
+G reads 14.5 to 15.1 nS at tt, 11.5 to 12.0 nS at ss_cold and 27.6 to 28.6 nS at ff_hot, tau
 0.46 to 0.52 ns, and the delay 0.44 ns (ff_hot) to 1.10 ns (ss_cold). G stands for every change of a unit's current that follows the code, and over the whole swing it
 is a few nA, so a slow drift of the reference after the operating point reads as conductance
 (failures/model-operating-point-drift.md). The SFDR is that of the period means of the model's
@@ -144,7 +144,7 @@ rtl/savtx_decoder.sv goes through the stock OpenROAD flow on sky130_fd_sc_hd (fl
 `make flow`) at 50 ns. The flow repairs the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C)
 Liberty corners with a 5 % derate. CODE is constrained from CLK's falling edge and the outputs
 against CLK's edges, with the six delay cells as DCLK's source latency (flow/savtx_decoder.sdc).
-In the CI run of 2bda8e6 the worst setup slack was 7.66 ns (slow corner), the worst hold slack
+In the CI run of d220ccc the worst setup slack was 7.66 ns (slow corner), the worst hold slack
 1.28 ns (fast corner), and detailed routing left no violation. The block holds 120 cells, taps
 and buffers included, in a core of about 47 by 47 um.
 
@@ -188,8 +188,7 @@ supply and at the other end of the temperature range. The model's parameters for
 come from the same operating points, and the pair model (model/savtx_iq.sv) gives the image of a
 complex tone of 1.001 MHz at 20 MS/s.
 
-Figures of the CI run of commit 2bda8e6, in which the pair's rows were still part of
-signoff/savtx.toml (they now run by `make pair`). The trim search holds the extracted source
+Figures of the CI run of commit d220ccc. The trim search holds the extracted source
 arrays and the other blocks as schematics; the image is the model's; the pair's bias benches are
 schematic.
 
@@ -205,10 +204,10 @@ schematic.
 | Image at 27 C | 60 dB | 63.8 to 91.5 dB | 64.8 to 81.0 dB | model |
 
 Without mismatch the smallest step reads 0.141 % at tt. Both channels converted their own code
-sequences in one transient at tt with a settled error of at most 0.0029 LSB (extracted arrays).
+sequences in one transient at tt with a settled error of at most 0.0032 LSB (extracted arrays).
 The shared reference loop, loaded by both channels with the trims at 0 and 63, keeps a phase
 margin of at least 68.8 degrees (ff_hot, -40 C), and a reference step overshoots by at most
-0.75 % (ff_hot, -40 C), at every corner and at -40, 27 and 85 C (schematic).
+0.755 % (ff_hot, -40 C), at every corner and at -40, 27 and 85 C (schematic).
 
 ![Trim transfer of both channels over 10 seeds at ss_cold](plot_trim.png)
 
@@ -223,9 +222,7 @@ margin of at least 68.8 degrees (ff_hot, -40 C), and a reference step overshoots
 - The corner crossings of the bias benches were run outside CI on the schematic of commit 8faa190
   (doc/crossings.md). The pair's reference step overshoots 4.58 % at ss with low passives. The
   dac, ripple and static benches there are still those of commit 3a9597b.
-- The pair's rows are outside CI for now (`make pair`): with them two-core CI took longer than its
-  120 minutes.
 - After power-up the trim units' bias settles slowly: at trim code 0, VBN comes within 1 % of final
   8.2 us after a fast ramp at the ff, 85 C crossing (doc/crossings.md).
 - The hold margin moves with the simulator's time step (1.51 to 2.61 ns at tt over three decks);
-  its lowest CI figure is 1.68 ns at ff_hot.
+  its lowest CI figure is 1.75 ns at ff_hot.

@@ -136,3 +136,10 @@ What changed:
 - A ripple run of 1.2 us instead of 1.5 us was tried and dropped: its last microsecond then
   starts 0.2 us after the tones, and it read 10 % less ripple and 1.2 to 2.3 dB more rejection
   than the 1.5 us runs, so the start of the tones had not died away.
+
+A clean clone of 099bce7, which had the first four of these changes, took 92 minutes (5542 s)
+under `taskset -c 0,1` and ended SIGNOFF PASS for both configurations. Its static runs took 109 to
+145 s (median 115 s) where those of 2bda8e6 had taken about 142, and the spec group ended in
+5404 s. A clean clone of d220ccc, with the start-up and step benches' time steps and the shorter
+pair transient too, took 90 minutes (5429 s) under `taskset -c 2,3`, also SIGNOFF PASS.
+For its first 26 minutes the run of 099bce7 shared the machine with it.
