@@ -42,6 +42,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vref_source) @m.xref.xdev.xmrefc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xdev.xmrefc2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xdev.xmrefc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xdev.xmrefc4.msky130_fd_pr__pfet_01v8_lvt[id]
+* A largest step of 10 ns instead of TSTEP left the overshoots unchanged (doc/failures/ci-two-cores.md).
 tran 2n 10u 0 10n
 let vref_volts = v(vref_source)
 let reference_current = @m.xref.xdev.xmrefc1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xref.xdev.xmrefc2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xref.xdev.xmrefc3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xref.xdev.xmrefc4.msky130_fd_pr__pfet_01v8_lvt[id]

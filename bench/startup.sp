@@ -56,6 +56,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdda_fast) v(vdda_slow) @m.xref_fast.xdev.xmrefc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_fast.xdev.xmrefc2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_fast.xdev.xmrefc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_fast.xdev.xmrefc4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xdev.xmrefc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xdev.xmrefc2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xdev.xmrefc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xdev.xmrefc4.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref_slow.xamp.xmpb1.msky130_fd_pr__pfet_01v8_lvt[id]
+* Without a largest step ngspice takes TSTEP as one, 10000 points over 50 us. At 50 ns the
+* ready times moved by at most 0.02 us (doc/failures/ci-two-cores.md).
 tran 5n 50u 0 50n uic
 let target_current_wave = 0 * v(vdda_fast) + target_current
 let supply = v(vdda_fast)
