@@ -92,7 +92,7 @@ bench/trim_nodeset.inc: bench/core_nodeset.inc
 # DRAWN SOURCE ARRAY
 # Magic returns 0 after an error in its script, so the rule removes the old GDS first and checks
 # that a new one was written.
-layout: $(LAYOUT)
+layout: $(LAYOUT) build/layout/savtx_unit_sw.gds
 
 $(LAYOUT): layout/savtx_srcarray.tcl
 	mkdir -p build/layout

@@ -50,9 +50,9 @@ adecoderout [dec_ct15 dec_ct14 dec_ct13 dec_ct12 dec_ct11 dec_ct10 dec_ct9 dec_c
 .model savtx_decoder_out dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} input_load=1f
 + t_rise=0.2n t_fall=0.2n
 
-* trim at mid code 32 (TRIM5 high)
+* trim at mid code 32 (TRIM5 high), power-down off (PD low)
 xcore vdda 0 vddl vccd 0 vsso clk rt1 rt2 rt3 rt4 rt5 rt6 rt7 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8
-+ ct9 ct10 ct11 ct12 ct13 ct14 ct15 dclk vref rset outp outn 0 0 0 0 0 vddl savtx_core
++ ct9 ct10 ct11 ct12 ct13 ct14 ct15 dclk vref rset outp outn 0 0 0 0 0 vddl 0 savtx_core
 .include $ROOT/bench/core_nodeset.inc
 
 * FILTER INPUT

@@ -57,13 +57,13 @@ set nodes {
     vbn             xcore.vbn
     vbnc            xcore.vbnc
 }
-foreach node {vnb vpb xa xo1 xr xs xt xz} {
+foreach node {vnb vpb xa xb xbs xo1 xr xs xt xz} {
     lappend nodes xref.xamp.$node xcore.xref.xamp.$node
 }
 foreach node {xref xb xy} {
     lappend nodes xref.xdev.$node xcore.xref.xdev.$node
 }
-foreach node {xcopy xn xy} {
+foreach node {xcopy xk xm xn xy} {
     lappend nodes xtrim.$node xcore.xtrim.$node
 }
 lappend nodes outn outn outp outp
@@ -107,12 +107,12 @@ proc deck {corner process vdd temp res cap rescap} {
 
     lappend lines "" "* SUPPLIES AND REFERENCE" "vdda vdda 0 {vdd}" "vddl vddl 0 {vddl}" \
         "vrefsrc vrefsrc 0 0.4" "rref vrefsrc vref 1k" "rset rset 0 10k" "cset rset 0 5p"
-    lappend lines "" "* BIAS" "xref vdda 0 vref rset vbpref vbcref savtx_ref" \
-        "xtrim vdda 0 vddl 0 vbpref vbcref 0 0 0 0 0 vddl vbn vbnc savtx_trimleg"
+    lappend lines "" "* BIAS, power-down off" "xref vdda 0 vref rset vbpref vbcref 0 vdda savtx_ref" \
+        "xtrim vdda 0 vddl 0 vbpref vbcref 0 0 0 0 0 vddl vbn vbnc 0 savtx_trimleg"
     for {set row 0} {$row < 8} {incr row} {
-        lappend lines "xrow$row vdda 0 vbn vbnc vbp$row vbc$row savtx_manifold_row"
+        lappend lines "xrow$row vdda 0 vbn vbnc vbp$row vbc$row vdda savtx_manifold_row"
     }
-    lappend lines "xswbias vdda 0 vbn vbnc vswh savtx_swbias"
+    lappend lines "xswbias vdda 0 vbn vbnc vswh vdda savtx_swbias"
 
     lappend lines "" "* SOURCES AND ON SWITCHES"
     lappend lines [wrap [concat xsrc vdda $bias $units sdum savtx_srcarray]]
@@ -225,6 +225,17 @@ if {!$trim} {
         set typical [dict get $points tt $slice]
         set slow [dict get $points ss_cold $slice]
         puts "+ v($dac)=[guess $typical $slow]"
+    }
+    # Logic levels of the power-down nets and the stopped clock tree, which the operating point
+    # takes with PD and CLK low. Without them it needed gmin stepping at ss_cold.
+    puts "+ v(xcore.pda)=0"
+    puts "+ v(xcore.pdb)={vdd}"
+    puts "+ v(xcore.xchan.xclk.clock_enable)={vddl}"
+    foreach node {gated_clock trunk delay1 delay2 delay3 delay4 delay5} {
+        puts "+ v(xcore.xchan.xclk.$node)=0"
+    }
+    for {set row 0} {$row < 8} {incr row} {
+        puts "+ v(xcore.xchan.clkl$row)=0"
     }
     exit 0
 }

@@ -50,10 +50,10 @@ rcode_q6 code_q6_src code_q6 100
 .model savtx_decoder_out dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} input_load=1f
 + t_rise=0.2n t_fall=0.2n
 
-* both trims at mid code 32 (TRIM5 high)
+* both trims at mid code 32 (TRIM5 high), power-down off (PD low)
 xiq vdda 0 vddl vccd 0 vsso clk rstn code_i0 code_i1 code_i2 code_i3 code_i4 code_i5 code_i6
 + code_q0 code_q1 code_q2 code_q3 code_q4 code_q5 code_q6 0 0 0 0 0 vddl 0 0 0 0 0 vddl vref rset
-+ outp_i outn_i outp_q outn_q savtx_iq
++ outp_i outn_i outp_q outn_q 0 savtx_iq
 
 * FILTER INPUTS
 cfiltp_i outp_i 0 2p

@@ -13,22 +13,23 @@ rref vref_source vref 1k
 * copy mirrors (the kit model gives it positive). The current into RSET and its pin would add the
 * charge that a VREF edge couples through the op-amp's input
 * pair onto RSET and into the 5 pF: a 17 uA spike of 2 ns that the PMOS does not carry.
-xref vdda 0 vref rset vbpref vbcref savtx_ref
+* Power-down is off in every block: PD at VSSA, PDB at the supply.
+xref vdda 0 vref rset vbpref vbcref 0 vdda savtx_ref
 * trim leg at mid code 32
-xtrim vdda 0 vdda 0 vbpref vbcref 0 0 0 0 0 vdda vbn vbnc savtx_trimleg
+xtrim vdda 0 vdda 0 vbpref vbcref 0 0 0 0 0 vdda vbn vbnc 0 savtx_trimleg
 rset rset 0 10k
 cset rset 0 5p
 
 * MANIFOLD LOAD
-xrow0 vdda 0 vbn vbnc vbp0 vbc0 savtx_manifold_row
-xrow1 vdda 0 vbn vbnc vbp1 vbc1 savtx_manifold_row
-xrow2 vdda 0 vbn vbnc vbp2 vbc2 savtx_manifold_row
-xrow3 vdda 0 vbn vbnc vbp3 vbc3 savtx_manifold_row
-xrow4 vdda 0 vbn vbnc vbp4 vbc4 savtx_manifold_row
-xrow5 vdda 0 vbn vbnc vbp5 vbc5 savtx_manifold_row
-xrow6 vdda 0 vbn vbnc vbp6 vbc6 savtx_manifold_row
-xrow7 vdda 0 vbn vbnc vbp7 vbc7 savtx_manifold_row
-xswbias vdda 0 vbn vbnc vswh savtx_swbias
+xrow0 vdda 0 vbn vbnc vbp0 vbc0 vdda savtx_manifold_row
+xrow1 vdda 0 vbn vbnc vbp1 vbc1 vdda savtx_manifold_row
+xrow2 vdda 0 vbn vbnc vbp2 vbc2 vdda savtx_manifold_row
+xrow3 vdda 0 vbn vbnc vbp3 vbc3 vdda savtx_manifold_row
+xrow4 vdda 0 vbn vbnc vbp4 vbc4 vdda savtx_manifold_row
+xrow5 vdda 0 vbn vbnc vbp5 vbc5 vdda savtx_manifold_row
+xrow6 vdda 0 vbn vbnc vbp6 vbc6 vdda savtx_manifold_row
+xrow7 vdda 0 vbn vbnc vbp7 vbc7 vdda savtx_manifold_row
+xswbias vdda 0 vbn vbnc vswh vdda savtx_swbias
 
 .control
 set num_threads=1

@@ -13,29 +13,30 @@ vdda vdda 0 {vdd}
 * copy holds I at 0 and Q at 63.
 vref vref_source 0 pwl(0 0.40 2u 0.40 2.001u 0.44 6u 0.44 6.001u 0.40)
 rref vref_source vref 1k
-xref vdda 0 vref rset vbpref vbcref savtx_ref
+* Power-down is off in every block: PD at VSSA, PDB at the supply.
+xref vdda 0 vref rset vbpref vbcref 0 vdda savtx_ref
 rset rset 0 10k
 cset rset 0 5p
-xtrim_i vdda 0 vdda 0 vbpref vbcref 0 0 0 0 0 0 vbn_i vbnc_i savtx_trimleg
-xrow0_i vdda 0 vbn_i vbnc_i vbp0_i vbc0_i savtx_manifold_row
-xrow1_i vdda 0 vbn_i vbnc_i vbp1_i vbc1_i savtx_manifold_row
-xrow2_i vdda 0 vbn_i vbnc_i vbp2_i vbc2_i savtx_manifold_row
-xrow3_i vdda 0 vbn_i vbnc_i vbp3_i vbc3_i savtx_manifold_row
-xrow4_i vdda 0 vbn_i vbnc_i vbp4_i vbc4_i savtx_manifold_row
-xrow5_i vdda 0 vbn_i vbnc_i vbp5_i vbc5_i savtx_manifold_row
-xrow6_i vdda 0 vbn_i vbnc_i vbp6_i vbc6_i savtx_manifold_row
-xrow7_i vdda 0 vbn_i vbnc_i vbp7_i vbc7_i savtx_manifold_row
-xswbias_i vdda 0 vbn_i vbnc_i vswh_i savtx_swbias
-xtrim_q vdda 0 vdda 0 vbpref vbcref vdda vdda vdda vdda vdda vdda vbn_q vbnc_q savtx_trimleg
-xrow0_q vdda 0 vbn_q vbnc_q vbp0_q vbc0_q savtx_manifold_row
-xrow1_q vdda 0 vbn_q vbnc_q vbp1_q vbc1_q savtx_manifold_row
-xrow2_q vdda 0 vbn_q vbnc_q vbp2_q vbc2_q savtx_manifold_row
-xrow3_q vdda 0 vbn_q vbnc_q vbp3_q vbc3_q savtx_manifold_row
-xrow4_q vdda 0 vbn_q vbnc_q vbp4_q vbc4_q savtx_manifold_row
-xrow5_q vdda 0 vbn_q vbnc_q vbp5_q vbc5_q savtx_manifold_row
-xrow6_q vdda 0 vbn_q vbnc_q vbp6_q vbc6_q savtx_manifold_row
-xrow7_q vdda 0 vbn_q vbnc_q vbp7_q vbc7_q savtx_manifold_row
-xswbias_q vdda 0 vbn_q vbnc_q vswh_q savtx_swbias
+xtrim_i vdda 0 vdda 0 vbpref vbcref 0 0 0 0 0 0 vbn_i vbnc_i 0 savtx_trimleg
+xrow0_i vdda 0 vbn_i vbnc_i vbp0_i vbc0_i vdda savtx_manifold_row
+xrow1_i vdda 0 vbn_i vbnc_i vbp1_i vbc1_i vdda savtx_manifold_row
+xrow2_i vdda 0 vbn_i vbnc_i vbp2_i vbc2_i vdda savtx_manifold_row
+xrow3_i vdda 0 vbn_i vbnc_i vbp3_i vbc3_i vdda savtx_manifold_row
+xrow4_i vdda 0 vbn_i vbnc_i vbp4_i vbc4_i vdda savtx_manifold_row
+xrow5_i vdda 0 vbn_i vbnc_i vbp5_i vbc5_i vdda savtx_manifold_row
+xrow6_i vdda 0 vbn_i vbnc_i vbp6_i vbc6_i vdda savtx_manifold_row
+xrow7_i vdda 0 vbn_i vbnc_i vbp7_i vbc7_i vdda savtx_manifold_row
+xswbias_i vdda 0 vbn_i vbnc_i vswh_i vdda savtx_swbias
+xtrim_q vdda 0 vdda 0 vbpref vbcref vdda vdda vdda vdda vdda vdda vbn_q vbnc_q 0 savtx_trimleg
+xrow0_q vdda 0 vbn_q vbnc_q vbp0_q vbc0_q vdda savtx_manifold_row
+xrow1_q vdda 0 vbn_q vbnc_q vbp1_q vbc1_q vdda savtx_manifold_row
+xrow2_q vdda 0 vbn_q vbnc_q vbp2_q vbc2_q vdda savtx_manifold_row
+xrow3_q vdda 0 vbn_q vbnc_q vbp3_q vbc3_q vdda savtx_manifold_row
+xrow4_q vdda 0 vbn_q vbnc_q vbp4_q vbc4_q vdda savtx_manifold_row
+xrow5_q vdda 0 vbn_q vbnc_q vbp5_q vbc5_q vdda savtx_manifold_row
+xrow6_q vdda 0 vbn_q vbnc_q vbp6_q vbc6_q vdda savtx_manifold_row
+xrow7_q vdda 0 vbn_q vbnc_q vbp7_q vbc7_q vdda savtx_manifold_row
+xswbias_q vdda 0 vbn_q vbnc_q vswh_q vdda savtx_swbias
 
 .control
 set num_threads=1

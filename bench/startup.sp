@@ -15,41 +15,42 @@ vref vref_source 0 {vref_volts}
 rref vref_source vref 1k
 
 * TWO COPIES OF THE BIAS SECTION, each with its own supply, every node starting at 0 V
+* Power-down is off in every block: PD at VSSA, PDB at the supply.
 * The reference current is the drain current of the four reference cascodes, the current that the
 * copy mirrors (the kit model gives it positive); it excludes the current into the 5 pF of RSET.
 
 * FAST RAMP: 0 to vdd in 100 ns
 vdda_fast vdda_fast 0 pwl(0 0 100n {vdd})
-xref_fast vdda_fast 0 vref rset_fast vbpref_fast vbcref_fast savtx_ref
+xref_fast vdda_fast 0 vref rset_fast vbpref_fast vbcref_fast 0 vdda_fast savtx_ref
 * trim leg at mid code 32, its logic on the ramped supply
-xtrim_fast vdda_fast 0 vdda_fast 0 vbpref_fast vbcref_fast 0 0 0 0 0 vdda_fast vbn_fast vbnc_fast savtx_trimleg
+xtrim_fast vdda_fast 0 vdda_fast 0 vbpref_fast vbcref_fast 0 0 0 0 0 vdda_fast vbn_fast vbnc_fast 0 savtx_trimleg
 rset_fast rset_fast 0 {rset_ohms}
 cset_fast rset_fast 0 5p
-xrow0_fast vdda_fast 0 vbn_fast vbnc_fast vbp0_fast vbc0_fast savtx_manifold_row
-xrow1_fast vdda_fast 0 vbn_fast vbnc_fast vbp1_fast vbc1_fast savtx_manifold_row
-xrow2_fast vdda_fast 0 vbn_fast vbnc_fast vbp2_fast vbc2_fast savtx_manifold_row
-xrow3_fast vdda_fast 0 vbn_fast vbnc_fast vbp3_fast vbc3_fast savtx_manifold_row
-xrow4_fast vdda_fast 0 vbn_fast vbnc_fast vbp4_fast vbc4_fast savtx_manifold_row
-xrow5_fast vdda_fast 0 vbn_fast vbnc_fast vbp5_fast vbc5_fast savtx_manifold_row
-xrow6_fast vdda_fast 0 vbn_fast vbnc_fast vbp6_fast vbc6_fast savtx_manifold_row
-xrow7_fast vdda_fast 0 vbn_fast vbnc_fast vbp7_fast vbc7_fast savtx_manifold_row
-xswbias_fast vdda_fast 0 vbn_fast vbnc_fast vswh_fast savtx_swbias
+xrow0_fast vdda_fast 0 vbn_fast vbnc_fast vbp0_fast vbc0_fast vdda_fast savtx_manifold_row
+xrow1_fast vdda_fast 0 vbn_fast vbnc_fast vbp1_fast vbc1_fast vdda_fast savtx_manifold_row
+xrow2_fast vdda_fast 0 vbn_fast vbnc_fast vbp2_fast vbc2_fast vdda_fast savtx_manifold_row
+xrow3_fast vdda_fast 0 vbn_fast vbnc_fast vbp3_fast vbc3_fast vdda_fast savtx_manifold_row
+xrow4_fast vdda_fast 0 vbn_fast vbnc_fast vbp4_fast vbc4_fast vdda_fast savtx_manifold_row
+xrow5_fast vdda_fast 0 vbn_fast vbnc_fast vbp5_fast vbc5_fast vdda_fast savtx_manifold_row
+xrow6_fast vdda_fast 0 vbn_fast vbnc_fast vbp6_fast vbc6_fast vdda_fast savtx_manifold_row
+xrow7_fast vdda_fast 0 vbn_fast vbnc_fast vbp7_fast vbc7_fast vdda_fast savtx_manifold_row
+xswbias_fast vdda_fast 0 vbn_fast vbnc_fast vswh_fast vdda_fast savtx_swbias
 
 * SLOW RAMP: 0 to vdd in 10 us, the ramp of the row
 vdda_slow vdda_slow 0 pwl(0 0 10u {vdd})
-xref_slow vdda_slow 0 vref rset_slow vbpref_slow vbcref_slow savtx_ref
-xtrim_slow vdda_slow 0 vdda_slow 0 vbpref_slow vbcref_slow 0 0 0 0 0 vdda_slow vbn_slow vbnc_slow savtx_trimleg
+xref_slow vdda_slow 0 vref rset_slow vbpref_slow vbcref_slow 0 vdda_slow savtx_ref
+xtrim_slow vdda_slow 0 vdda_slow 0 vbpref_slow vbcref_slow 0 0 0 0 0 vdda_slow vbn_slow vbnc_slow 0 savtx_trimleg
 rset_slow rset_slow 0 {rset_ohms}
 cset_slow rset_slow 0 5p
-xrow0_slow vdda_slow 0 vbn_slow vbnc_slow vbp0_slow vbc0_slow savtx_manifold_row
-xrow1_slow vdda_slow 0 vbn_slow vbnc_slow vbp1_slow vbc1_slow savtx_manifold_row
-xrow2_slow vdda_slow 0 vbn_slow vbnc_slow vbp2_slow vbc2_slow savtx_manifold_row
-xrow3_slow vdda_slow 0 vbn_slow vbnc_slow vbp3_slow vbc3_slow savtx_manifold_row
-xrow4_slow vdda_slow 0 vbn_slow vbnc_slow vbp4_slow vbc4_slow savtx_manifold_row
-xrow5_slow vdda_slow 0 vbn_slow vbnc_slow vbp5_slow vbc5_slow savtx_manifold_row
-xrow6_slow vdda_slow 0 vbn_slow vbnc_slow vbp6_slow vbc6_slow savtx_manifold_row
-xrow7_slow vdda_slow 0 vbn_slow vbnc_slow vbp7_slow vbc7_slow savtx_manifold_row
-xswbias_slow vdda_slow 0 vbn_slow vbnc_slow vswh_slow savtx_swbias
+xrow0_slow vdda_slow 0 vbn_slow vbnc_slow vbp0_slow vbc0_slow vdda_slow savtx_manifold_row
+xrow1_slow vdda_slow 0 vbn_slow vbnc_slow vbp1_slow vbc1_slow vdda_slow savtx_manifold_row
+xrow2_slow vdda_slow 0 vbn_slow vbnc_slow vbp2_slow vbc2_slow vdda_slow savtx_manifold_row
+xrow3_slow vdda_slow 0 vbn_slow vbnc_slow vbp3_slow vbc3_slow vdda_slow savtx_manifold_row
+xrow4_slow vdda_slow 0 vbn_slow vbnc_slow vbp4_slow vbc4_slow vdda_slow savtx_manifold_row
+xrow5_slow vdda_slow 0 vbn_slow vbnc_slow vbp5_slow vbc5_slow vdda_slow savtx_manifold_row
+xrow6_slow vdda_slow 0 vbn_slow vbnc_slow vbp6_slow vbc6_slow vdda_slow savtx_manifold_row
+xrow7_slow vdda_slow 0 vbn_slow vbnc_slow vbp7_slow vbc7_slow vdda_slow savtx_manifold_row
+xswbias_slow vdda_slow 0 vbn_slow vbnc_slow vswh_slow vdda_slow savtx_swbias
 
 .control
 set num_threads=1

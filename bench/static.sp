@@ -48,9 +48,9 @@ rct13 cts13 ct13 100
 rct14 cts14 ct14 100
 rct15 cts15 ct15 100
 
-* trim at mid code 32 (TRIM5 high)
+* trim at mid code 32 (TRIM5 high), power-down off (PD low)
 xcore vdda 0 vddl vccd 0 vsso clk rt1 rt2 rt3 rt4 rt5 rt6 rt7 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8
-+ ct9 ct10 ct11 ct12 ct13 ct14 ct15 dclk vref rset outp outn 0 0 0 0 0 vddl savtx_core
++ ct9 ct10 ct11 ct12 ct13 ct14 ct15 dclk vref rset outp outn 0 0 0 0 0 vddl 0 savtx_core
 .include $ROOT/bench/core_nodeset.inc
 
 * FILTER INPUT

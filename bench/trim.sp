@@ -16,7 +16,8 @@ rref vrefsrc vref 1k
 rset rset 0 10k
 
 * SHARED REFERENCE
-xref vdda 0 vref rset vbpref vbcref savtx_ref
+* Power-down is off in every block: PD at VSSA, PDB at the supply.
+xref vdda 0 vref rset vbpref vbcref 0 vdda savtx_ref
 
 * TRIM CODES
 * Channel I's code is vcode and channel Q's is vcode plus voffset, each bit a VDDL level through
@@ -49,7 +50,7 @@ rtrim_q4 trimsrc_q4 trim_q4 1k
 rtrim_q5 trimsrc_q5 trim_q5 1k
 
 * CHANNEL I
-xtrim_i vdda 0 vddl 0 vbpref vbcref trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 vbn_i vbnc_i savtx_trimleg
+xtrim_i vdda 0 vddl 0 vbpref vbcref trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 vbn_i vbnc_i 0 savtx_trimleg
 xchan_i vdda 0 vbn_i vbnc_i outp_i outn_i trim_channel
 xloadp_i outp_i returnp_i 0 sky130_fd_pr__res_high_po w=5.73 l=2.25
 xloadn_i outn_i returnn_i 0 sky130_fd_pr__res_high_po w=5.73 l=2.25
@@ -57,7 +58,7 @@ vreturnp_i returnp_i 0 0
 vreturnn_i returnn_i 0 0
 
 * CHANNEL Q
-xtrim_q vdda 0 vddl 0 vbpref vbcref trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5 vbn_q vbnc_q savtx_trimleg
+xtrim_q vdda 0 vddl 0 vbpref vbcref trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5 vbn_q vbnc_q 0 savtx_trimleg
 xchan_q vdda 0 vbn_q vbnc_q outp_q outn_q trim_channel
 xloadp_q outp_q returnp_q 0 sky130_fd_pr__res_high_po w=5.73 l=2.25
 xloadn_q outn_q returnn_q 0 sky130_fd_pr__res_high_po w=5.73 l=2.25

@@ -300,13 +300,18 @@ on ``signoff/pending``.
    * - 35
      - Wake from power-down at ss_cold, -40 C, takes 5 to 8 us against a 5 us goal.
      - serious
-     - Wake limit 10 us. Power-down is not built yet.
-     - Not covered yet: the wake row comes with power-down.
+     - Wake limit 10 us. A slew boost in the op-amp (MBD and MBN detect a reference far from its
+       current and MBS joins MBT to the tail) and a start-up pull on the trim units' node XT
+       (MKN, MKM, MKP, MKD, MKF) keep the channel's full scale within 7.8 us of PD falling
+       (doc/power_down.md).
+     - ``wake`` at every corner, -40 and 85 C, after PD pulses of 0.1, 1 and 20 us.
    * - 36
      - The op-amp's always-armed start-up fights power-down.
      - serious
-     - PD holds the start-up node at VSSA and releases it when PD falls. Not built yet.
-     - Not covered yet: pd_current and wake come with power-down.
+     - MPDS holds the start-up node XS at VSSA in power-down and releases it when PD falls; MPDN
+       empties VNB, so the kick fires on every exit.
+     - ``pd_current`` at tt and ``wake``; the planted slip tests/faults/pd_startup_free.patch (XS
+       left free) reads 126.6 uA and fails ``pd_current``.
    * - 37
      - Trim monotonicity: units at the copy leg's current density leave the bit-5 step with a
        sigma of about 0.4 step, and rows without mismatch cannot see it.
@@ -320,14 +325,18 @@ on ``signoff/pending``.
    * - 38
      - pd_current depends on when it is read, and the co-simulated decoder draws no VCCD current.
      - minor
-     - Read 20 us after PD rises, VBP and VBC pulled to VDDA, Liberty leakage printed. Not built
-       yet.
-     - Not covered yet: comes with power-down.
+     - Every row's VBP and VBC are pulled to VDDA, and the current is averaged from 19 to 20 us
+       after PD rises. The pd bench prints the decoder's leakage from the kit's Liberty at the
+       corner (a Yosys gate netlist of rtl/savtx_decoder.sv, bench/measure/liberty.tcl).
+     - ``pd_current`` at tt and ``pd_current_hot`` at ff_hot, printed beside
+       ``decoder_leakage_ua``.
    * - 39
      - A power-down cycle row at tt without mismatch cannot fail unless wake fails.
      - minor
-     - Dropped; wake runs after PD pulses of 0.1, 1 and 20 us. Not built yet.
-     - Not covered yet: comes with power-down.
+     - Dropped; wake runs after PD pulses of 0.1, 1 and 20 us. One whole-DAC transient at tt
+       shows full-scale steps after a power-down and checks that the clock gate holds every latch
+       clock while PD is high.
+     - ``wake``; ``pd_works`` and ``pd_clock_held`` (bench/pdrun.sp).
    * - 40
      - The pair doubles the gate load on the op-amp's output.
      - minor
@@ -364,7 +373,47 @@ on ``signoff/pending``.
        supply ramp at ff with high passives, 85 C, where the reference current settles in 2.6 us.
        The channel's full scale follows VBN.
      - minor
-     - Not fixed yet. It lies inside the start-up row's 20 us but not inside the reference
-       current that the row reads. Leaving power-down is a start-up too, so the wake row must see
-       it: a start-up pull on XT comes with power-down.
-     - The trim-end runs of doc/crossings.md (outside CI). Not covered by a row yet.
+     - A start-up pull on XT (MKN into the mirror MKM and MKP against MKD, with MKF charging XT
+       while it is low) came with power-down. The wake row reads a manifold row's current, which
+       follows VBN, at trim code 0.
+     - ``wake`` at trim code 0, every corner, -40 and 85 C. The start-up after a supply ramp was
+       not rerun at the crossing of doc/crossings.md.
+   * - 45
+     - The hold margin at the latches moved with the simulator's time step, 1.5 to 2.6 ns at tt
+       over three decks, because the whole-DAC transient sets no largest step below 5 ns.
+     - minor
+     - bench/hold.sp runs one row of drawn cells with the clock gate, clock tree, decoder clock
+       delay and launch registers over one CLK rise with a largest step of 10 ps; halving it moved
+       the figure by 0.0016 ns (doc/hold_margin.md).
+     - ``hold`` in signoff/savtx_unit_sw.toml at every corner, at least 1 ns.
+   * - 46
+     - The drawn unit cell's first cut took 1.45 ns from CLKL to its switches at ss_cold against
+       the 1.34 ns that the clock tree leaves of the 2 ns budget: QB was pulled up through three
+       minimum PMOS in series and the layout put 5 fF of wiring on QB and Q.
+     - minor
+     - The QB stack (MP1 to MP4, MN1 to MN4) widened to 0.84 um, QB, CLKB and Q on minimum-width
+       tracks: 0.90 ns at ss_cold.
+     - ``unit_sw_delay`` in signoff/savtx_unit_sw.toml at every corner.
+   * - 47
+     - The drawn unit cell's gates GP and GN cross at 0.29 to 0.32 V, above the 0.18 to 0.24 V at
+       which two half-on switches would lift S by 100 mV at DC.
+     - minor
+     - None: the crossing lasts tens of picoseconds, and S moves 19 to 35 mV. Wider pull-down
+       drivers brought the crossing to 0.185 V but made S dip by 75 mV.
+     - ``unit_sw_s_step`` (100 mV) at every corner; ``unit_sw_cross`` printed.
+   * - 48
+     - With the extracted unit cell in every whole-DAC bench, a static run takes about a fifth
+       longer, and two-core CI would take about 113 minutes against 100.
+     - serious
+     - The whole-DAC benches keep the cell's schematic with the drawn cell's port wiring added to
+       every line in spice/gen_swarray.tcl; the drawn cell is judged alone. Grounding small
+       couplings and a longer step cap were tried (doc/failures/unit-sw-extraction-cost.md).
+     - signoff/pending (``unit_sw_extracted``); the dac run at tt with the extracted cell named in
+       the failure note (outside CI).
+   * - 49
+     - In the extraction the switch drivers' Q and QB couple to VSWH, so VSWH drops further after
+       a full-scale step (91 mV against 47 mV in a dac run at tt, first cut of the cell).
+     - minor
+     - None needed: after the changes of row 46 it read 63 mV, and which of them did it was not
+       traced. Settling stays at 4.6 ns against 40 ns.
+     - The dac runs at tt with the extracted cell named in doc/unit_sw_layout.md (outside CI).

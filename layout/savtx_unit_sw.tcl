@@ -27,7 +27,7 @@ set vddl_rail {0 0.5}
 set vswh_rail {0.7 1.0}
 set vssd_rail {5.25 5.75}
 set n3_track 4.85
-array set track {QB 2.05 CLKB 2.47 Q 2.47 CLKL 2.89 RA 3.31 RB 3.73}
+array set track {QB 1.97 CLKB 2.47 Q 2.47 CLKL 2.89 RA 3.31 RB 3.73}
 set cb_x 2.0
 
 proc rect {layer x1 y1 x2 y2} {
@@ -46,12 +46,14 @@ proc vline {x y1 y2} {
     rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
-proc hline {layer x1 x2 y} {
-    rect $layer $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+proc hline {layer x1 x2 y {wire 0.26}} {
+    rect $layer $x1 [expr {$y - $wire / 2}] $x2 [expr {$y + $wire / 2}]
 }
 
+# The metal 2 pad lets a via 1 land on a narrow track
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -103,11 +105,17 @@ proc device {name type parameters} {
 }
 device savtx_unit_sw_pmos pfet_01v8 {topc 1 botc 0}
 device savtx_unit_sw_nmos nfet_01v8 {topc 0 botc 1}
+device savtx_unit_sw_pmos_wide pfet_01v8 {w 0.84 topc 1 botc 0}
+device savtx_unit_sw_nmos_wide nfet_01v8 {w 0.84 topc 0 botc 1}
 device savtx_unit_sw_switch pfet_01v8_lvt {w 2 l 0.35 topc 0 botc 1 viagate 100}
 
 # The generator centres a device on its origin with the one gate contact included, so the
 # diffusion sits off the origin by these amounts. Rows are placed by their diffusion centres.
-array set centre {savtx_unit_sw_pmos -0.18 savtx_unit_sw_nmos 0.155 savtx_unit_sw_switch 0.18}
+array set centre {
+    savtx_unit_sw_pmos -0.18 savtx_unit_sw_nmos 0.155
+    savtx_unit_sw_pmos_wide -0.18 savtx_unit_sw_nmos_wide 0.155
+    savtx_unit_sw_switch 0.18
+}
 
 cellname create savtx_unit_sw
 load savtx_unit_sw
@@ -140,11 +148,24 @@ proc stripe_via {x y side} {
 }
 
 # ROWS
+# The wide devices of the QB stacks grow away from the channel, so that every gate contact stays
+# in line and the narrow rows' wiring still lands on them.
+set wide_pmos {2 3 4 5}
+set wide_nmos {2 3 4 6}
+set half_extra [expr {(0.84 - 0.42) / 2}]
 foreach k {1 2 3 4 5 6 7 8 9 11} {
-    place savtx_unit_sw_pmos [column $k] $pmos_y
+    if {$k in $wide_pmos} {
+        place savtx_unit_sw_pmos_wide [column $k] [expr {$pmos_y - $half_extra}]
+    } else {
+        place savtx_unit_sw_pmos [column $k] $pmos_y
+    }
 }
 foreach k {1 2 3 4 5 6 7 8 9 10 11 12} {
-    place savtx_unit_sw_nmos [column $k] $nmos_y
+    if {$k in $wide_nmos} {
+        place savtx_unit_sw_nmos_wide [column $k] [expr {$nmos_y + $half_extra}]
+    } else {
+        place savtx_unit_sw_nmos [column $k] $nmos_y
+    }
 }
 place savtx_unit_sw_switch $switch_x $switch_y
 place savtx_unit_sw_switch [expr {$switch_x + $driver_shift}] $switch_y
@@ -171,9 +192,11 @@ rect metal1 0 [lindex $vssd_rail 0] $width [lindex $vssd_rail 1]
 foreach line {CLKL RA RB} {
     hline metal2 0 $width $track($line)
 }
-hline metal2 [expr {[right 1] - 0.2}] [expr {[column 6] + 0.55}] $track(CLKB)
-hline metal2 [expr {[column 7] - 0.55}] [expr {[right 12] + 0.4}] $track(Q)
-hline metal2 [expr {[junction 5] - 0.2}] [expr {[right 12] + 0.4}] $track(QB)
+# QB, CLKB and Q are drawn at minimum width, and QB lies below the track pitch, to cut the coupling
+# between QB and Q, which swing in opposite directions and slow the latch.
+hline metal2 [expr {[right 1] - 0.2}] [expr {[column 6] + 0.55}] $track(CLKB) 0.14
+hline metal2 [expr {[column 7] - 0.55}] [expr {[right 12] + 0.4}] $track(Q) 0.14
+hline metal2 [expr {[junction 5] - 0.2}] [expr {[right 12] + 0.4}] $track(QB) 0.14
 rect metal3 [expr {$cb_x - 0.2}] 0 [expr {$cb_x + 0.2}] $height
 
 # GATES

@@ -2,16 +2,23 @@ set rows 8
 set columns 16
 
 # FLOOR PLAN ESTIMATES (um)
-# The switch array is 16 cells of 12 um across by 8 rows of 8 um, with row 0 nearest the source
-# array. The source array's S lines leave its edge at a 22 um column pitch and cross a 50 um
-# channel to the switch array, so each line fans in by 10 um per column from the centre.
-set switch_pitch_x 12.0
-set switch_pitch_y 8.0
-set source_pitch_x 22.0
+# The switch array is 8 rows of 16 drawn cells of 21.6 by 9.6 um, row 0 nearest the source array.
+# S, OUTP and OUTN leave each cell on its top edge, so a channel runs between rows. The cells sit
+# at the source array's column pitch, and each S line crosses a 50 um channel straight down.
+set cell_width 21.6
+set cell_height 9.6
+set row_channel 6.0 ;# between rows, for the two output buses
+set row_pitch [expr {$cell_height + $row_channel}]
 set channel 50.0
 set entry 20.0 ;# buffer or clock tree output to the array's edge
 set line_cap 0.15 ;# fF/um, minimum-width metal 2 or 3 with neighbours
 set bus_cap 0.20 ;# fF/um, 2 um wide output bus
+
+# WIRING INSIDE THE DRAWN CELL (fF a cell)
+# The benches of the whole DAC simulate the cell's schematic, so the wiring that the drawn cell puts
+# on its ports is added here: the capacitance of each port in signoff's extraction of the cell that
+# layout/savtx_unit_sw.tcl draws (signoff extract signoff/savtx_unit_sw.toml savtx_unit_sw).
+set cell_wiring {CLKL 6.26 RA 6.03 RB 4.97 CB 2.06 S 5.48 OUTP 0.80 OUTN 0.81}
 
 source [file join [file dirname [info script]] wrap.tcl]
 
@@ -29,6 +36,7 @@ lappend ports SDUM OUTP OUTN
 puts [wrap [list .subckt savtx_swarray {*}$ports]]
 
 # UNIT CELLS
+set inside {}
 # Row 0 reads RT0 = 1 and row 7 reads RT8 = 0; column 15 reads CT16 = 0.
 for {set r 0} {$r < $rows} {incr r} {
     set row_above [expr {$r == 0 ? "VDDL" : "RT$r"}]
@@ -41,6 +49,13 @@ for {set r 0} {$r < $rows} {incr r} {
         }
         set column_line [expr {$c == $columns - 1 ? "VSSD" : "CT[expr {$c + 1}]"}]
         puts "XCELL$k VDDL VSSD VSWH CLKL$r $row_above $row_below $column_line S$k OUTP OUTN savtx_unit_sw"
+        foreach port {CLKL RA RB CB S OUTP OUTN} node [list CLKL$r $row_above $row_below $column_line S$k OUTP OUTN] {
+            if {$node ni {VDDL VSSD}} {
+                dict update inside $node value {
+                    set value [expr {[info exists value] ? $value + [dict get $cell_wiring $port] : [dict get $cell_wiring $port]}]
+                }
+            }
+        }
     }
 }
 
@@ -49,35 +64,41 @@ for {set r 0} {$r < $rows} {incr r} {
 puts "\nXMDUM VSSA VSSA SDUM SDUM sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 # WIRE LOADS
-# Each line is lumped at its far end. S lines count from the source array's edge only.
-puts "\n* S lines: channel, fan-in jog, then down the switch array to the cell's row"
+# Each line is lumped at its far end. The row and column lines abut through the cells, so these
+# are the wires outside the cells. S lines count from the source array's edge only.
+puts "\n* S lines: channel, then down the switch array to the cell's row"
 for {set k 0} {$k < $rows * $columns} {incr k} {
     set r [expr {$k / $columns}]
-    set c [expr {$k % $columns}]
-    set jog [expr {abs($c - 7.5) * ($source_pitch_x - $switch_pitch_x)}]
-    set length [expr {$channel + $jog + ($r + 0.5) * $switch_pitch_y}]
+    set length [expr {$channel + $r * $row_pitch}]
     set node [expr {$k == $rows * $columns - 1 ? "SDUM" : "S$k"}]
     puts [cap CW$node $node VSSA $length $line_cap]
 }
 
-puts "\n* RT lines run between rows j-1 and j and serve both"
+puts "\n* RT lines: entry, then across the channel from RB of row j-1 to RA of row j"
 for {set j 1} {$j < $rows} {incr j} {
-    puts [cap CWRT$j RT$j VSSD [expr {$entry + $columns * $switch_pitch_x}] $line_cap]
+    puts [cap CWRT$j RT$j VSSD [expr {$entry + $row_pitch}] $line_cap]
 }
 
-puts "\n* CT lines run down one column"
+puts "\n* CT lines: entry, then across the seven channels of one column"
 for {set j 1} {$j < $columns} {incr j} {
-    puts [cap CWCT$j CT$j VSSD [expr {$entry + $rows * $switch_pitch_y}] $line_cap]
+    puts [cap CWCT$j CT$j VSSD [expr {$entry + ($rows - 1) * $row_channel}] $line_cap]
 }
 
-puts "\n* CLKL lines run along one row"
+puts "\n* CLKL lines: entry to the row's first cell"
 for {set r 0} {$r < $rows} {incr r} {
-    puts [cap CWCLKL$r CLKL$r VSSD [expr {$entry + $columns * $switch_pitch_x}] $line_cap]
+    puts [cap CWCLKL$r CLKL$r VSSD $entry $line_cap]
 }
 
 puts "\n* Output buses: one run along every row, a spine across the rows and 100 um to the loads"
-set bus [expr {$rows * $columns * $switch_pitch_x + $rows * $switch_pitch_y + 100.0}]
+set bus [expr {$rows * $columns * $cell_width + $rows * $row_pitch + 100.0}]
 puts [cap CWOUTP OUTP VSSA $bus $bus_cap]
 puts [cap CWOUTN OUTN VSSA $bus $bus_cap]
+
+puts "\n* Wiring inside the drawn cells on each line, lumped"
+foreach node [lsort -dictionary [dict keys $inside]] {
+    set value [dict get $inside $node]
+    set ground [expr {[string match {S[0-9]*} $node] || $node in {OUTP OUTN} ? "VSSA" : "VSSD"}]
+    puts [format "CC%s %s %s %.1ff" $node $node $ground $value]
+}
 
 puts "\n.ends savtx_swarray"

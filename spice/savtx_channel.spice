@@ -1,16 +1,16 @@
 .subckt savtx_channel VDDA VSSA VDDL VCCD VSSD VSSO CLK RT1 RT2 RT3 RT4 RT5 RT6 RT7 CT1 CT2 CT3
-+ CT4 CT5 CT6 CT7 CT8 CT9 CT10 CT11 CT12 CT13 CT14 CT15 DCLK VBN VBNC OUTP OUTN
++ CT4 CT5 CT6 CT7 CT8 CT9 CT10 CT11 CT12 CT13 CT14 CT15 DCLK VBN VBNC OUTP OUTN PD PDB
 
 * BIAS
-xrow0 VDDA VSSA VBN VBNC VBP0 VBC0 savtx_manifold_row
-xrow1 VDDA VSSA VBN VBNC VBP1 VBC1 savtx_manifold_row
-xrow2 VDDA VSSA VBN VBNC VBP2 VBC2 savtx_manifold_row
-xrow3 VDDA VSSA VBN VBNC VBP3 VBC3 savtx_manifold_row
-xrow4 VDDA VSSA VBN VBNC VBP4 VBC4 savtx_manifold_row
-xrow5 VDDA VSSA VBN VBNC VBP5 VBC5 savtx_manifold_row
-xrow6 VDDA VSSA VBN VBNC VBP6 VBC6 savtx_manifold_row
-xrow7 VDDA VSSA VBN VBNC VBP7 VBC7 savtx_manifold_row
-xswbias VDDA VSSA VBN VBNC VSWH savtx_swbias
+xrow0 VDDA VSSA VBN VBNC VBP0 VBC0 PDB savtx_manifold_row
+xrow1 VDDA VSSA VBN VBNC VBP1 VBC1 PDB savtx_manifold_row
+xrow2 VDDA VSSA VBN VBNC VBP2 VBC2 PDB savtx_manifold_row
+xrow3 VDDA VSSA VBN VBNC VBP3 VBC3 PDB savtx_manifold_row
+xrow4 VDDA VSSA VBN VBNC VBP4 VBC4 PDB savtx_manifold_row
+xrow5 VDDA VSSA VBN VBNC VBP5 VBC5 PDB savtx_manifold_row
+xrow6 VDDA VSSA VBN VBNC VBP6 VBC6 PDB savtx_manifold_row
+xrow7 VDDA VSSA VBN VBNC VBP7 VBC7 PDB savtx_manifold_row
+xswbias VDDA VSSA VBN VBNC VSWH PDB savtx_swbias
 
 * SOURCE ARRAY
 xsrc VDDA VBP0 VBP1 VBP2 VBP3 VBP4 VBP5 VBP6 VBP7 VBC0 VBC1 VBC2 VBC3 VBC4 VBC5 VBC6 VBC7 S0 S1
@@ -35,7 +35,7 @@ xsw VDDL VSSD VSSA VSWH CLKL0 CLKL1 CLKL2 CLKL3 CLKL4 CLKL5 CLKL6 CLKL7 RTB1 RTB
 xclk VDDL VCCD VSSD CLK CLKL0 CLKL1 CLKL2 CLKL3 CLKL4 CLKL5 CLKL6 CLKL7 DCLK RT1 RT2 RT3 RT4 RT5
 + RT6 RT7 CT1 CT2 CT3 CT4 CT5 CT6 CT7 CT8 CT9 CT10 CT11 CT12 CT13 CT14 CT15 RTB1 RTB2 RTB3 RTB4
 + RTB5 RTB6 RTB7 CTB1 CTB2 CTB3 CTB4 CTB5 CTB6 CTB7 CTB8 CTB9 CTB10 CTB11 CTB12 CTB13 CTB14
-+ CTB15 savtx_clkdata
++ CTB15 PD savtx_clkdata
 
 * LOADS
 * res_high_po at W=5.73 L=2.25 reads 200.2 ohm at tt, 27 C; each carries up to 1.27 mA

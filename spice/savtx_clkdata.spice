@@ -5,9 +5,17 @@
 + CTI1 CTI2 CTI3 CTI4 CTI5 CTI6 CTI7 CTI8 CTI9 CTI10 CTI11 CTI12 CTI13 CTI14 CTI15
 + RT1 RT2 RT3 RT4 RT5 RT6 RT7
 + CT1 CT2 CT3 CT4 CT5 CT6 CT7 CT8 CT9 CT10 CT11 CT12 CT13 CT14 CT15
++ PD
+
+* CLOCK GATE
+* The gate's latch follows its enable only while CLK is low, so PD stops the clock after a whole
+* high phase and neither the latches nor the decoder see a runt edge. It is the scan version with
+* SCE low: with dlclkp_1 the whole DAC's operating point at ss_cold needed gmin stepping.
+xclockenable PD VSSD VSSD VDDL VDDL clock_enable sky130_fd_sc_hd__inv_1
+xclockgate CLK clock_enable VSSD VSSD VSSD VDDL VDDL gated_clock sky130_fd_sc_hd__sdlclkp_1
 
 * CLOCK TREE
-xclockroot CLK VSSD VSSD VDDL VDDL trunk sky130_fd_sc_hd__clkbuf_8
+xclockroot gated_clock VSSD VSSD VDDL VDDL trunk sky130_fd_sc_hd__clkbuf_8
 * trunk wire along the eight rows, estimated
 ctrunk trunk VSSD 60f
 xclockrow0 trunk VSSD VSSD VDDL VDDL CLKL0 sky130_fd_sc_hd__clkbuf_8
@@ -23,7 +31,7 @@ xclockrow7 trunk VSSD VSSD VDDL VDDL CLKL7 sky130_fd_sc_hd__clkbuf_8
 * clkdlybuf4s50_1 rather than dlygate4sd3_1, because the kit's ss models stop ngspice on the
 * latter's 0.42/0.5 um hvt PMOS (Pclm negative). Six cells keep DCLK at least 1.5 ns behind CLK
 * at ff_hot, so the decoder's outputs move only after every latch has closed.
-xdelay1 CLK VSSD VSSD VCCD VCCD delay1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay1 gated_clock VSSD VSSD VCCD VCCD delay1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay2 delay1 VSSD VSSD VCCD VCCD delay2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay3 delay2 VSSD VSSD VCCD VCCD delay3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay4 delay3 VSSD VSSD VCCD VCCD delay4 sky130_fd_sc_hd__clkdlybuf4s50_1

@@ -695,3 +695,53 @@ C {devices/lab_pin.sym} 540 -15 0 1 {name=l14 sig_type=std_logic lab=VSSA}
 C {devices/lab_wire.sym} 200 30 0 0 {name=l15 sig_type=std_logic lab=XN}
 C {devices/lab_wire.sym} 2530 -360 0 0 {name=l16 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 2550 -235 0 1 {name=l17 sig_type=std_logic lab=VDDA}
+C {devices/ipin.sym} -560 380 0 0 {name=p_PDB lab=PDB}
+T {POWER-DOWN} -40 380 0 0 0.45 0.45 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 520 0 0 {name=MPDP
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 120 490 120 470 {lab=VDDA}
+C {devices/lab_pin.sym} 120 470 0 1 {name=l901 sig_type=std_logic lab=VDDA}
+N 80 520 60 520 {lab=PDB}
+C {devices/lab_pin.sym} 60 520 0 0 {name=l902 sig_type=std_logic lab=PDB}
+N 120 550 120 570 {lab=VBP}
+C {devices/lab_pin.sym} 120 570 0 1 {name=l903 sig_type=std_logic lab=VBP}
+N 120 520 160 520 {lab=VDDA}
+C {devices/lab_pin.sym} 160 520 0 1 {name=l904 sig_type=std_logic lab=VDDA}
+T {VBP to VDDA: the
+row's sources off} 300 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 520 0 0 {name=MPDC
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 620 490 620 470 {lab=VDDA}
+C {devices/lab_pin.sym} 620 470 0 1 {name=l905 sig_type=std_logic lab=VDDA}
+N 580 520 560 520 {lab=PDB}
+C {devices/lab_pin.sym} 560 520 0 0 {name=l906 sig_type=std_logic lab=PDB}
+N 620 550 620 570 {lab=VBC}
+C {devices/lab_pin.sym} 620 570 0 1 {name=l907 sig_type=std_logic lab=VBC}
+N 620 520 660 520 {lab=VDDA}
+C {devices/lab_pin.sym} 660 520 0 1 {name=l908 sig_type=std_logic lab=VDDA}
+T {VBC to VDDA: the
+cascodes off too} 800 500 0 0 0.2 0.2 {}

@@ -17,6 +17,7 @@ B 5 -122.5 -22.5 -117.5 -17.5 {name=VBN dir=in}
 B 5 -122.5 17.5 -117.5 22.5 {name=VBNC dir=in}
 B 5 117.5 -22.5 122.5 -17.5 {name=VBP dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=VBC dir=out}
+B 5 -62.5 77.5 -57.5 82.5 {name=PDB dir=in}
 L 4 0 -80 0 -60 {}
 T {VDDA} 0 -56 0 0 0.2 0.2 {hcenter=true}
 L 4 0 60 0 80 {}
@@ -29,5 +30,7 @@ L 4 100 -20 120 -20 {}
 T {VBP} 95 -26 0 1 0.2 0.2 {}
 L 4 100 20 120 20 {}
 T {VBC} 95 14 0 1 0.2 0.2 {}
+L 4 -60 60 -60 80 {}
+T {PDB} -60 44 0 0 0.2 0.2 {hcenter=true}
 T {@symname} 0 -6 0 0 0.3 0.3 {hcenter=true}
 T {@name} 100 -74 0 1 0.2 0.2 {}

@@ -368,3 +368,231 @@ C {devices/lab_wire.sym} 180 60 0 0 {name=l12 sig_type=std_logic lab=XO1}
 C {devices/lab_pin.sym} 420 -40 0 0 {name=l13 sig_type=std_logic lab=VSSA}
 C {devices/lab_wire.sym} 440 20 0 0 {name=l14 sig_type=std_logic lab=XZ}
 C {devices/lab_pin.sym} 740 -380 0 0 {name=l15 sig_type=std_logic lab=VPB}
+T {POWER-DOWN} -1300 460 0 0 0.45 0.45 {}
+C {devices/ipin.sym} -1440 400 0 0 {name=p_PD lab=PD}
+C {devices/ipin.sym} -1440 440 0 0 {name=p_PDB lab=PDB}
+C {sky130_fd_pr/nfet_01v8.sym} -1240 620 0 0 {name=MPDS
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -1220 590 -1220 570 {lab=XS}
+C {devices/lab_pin.sym} -1220 570 0 1 {name=l901 sig_type=std_logic lab=XS}
+N -1260 620 -1280 620 {lab=PD}
+C {devices/lab_pin.sym} -1280 620 0 0 {name=l902 sig_type=std_logic lab=PD}
+N -1220 650 -1220 670 {lab=VSSA}
+C {devices/lab_pin.sym} -1220 670 0 1 {name=l903 sig_type=std_logic lab=VSSA}
+N -1220 620 -1180 620 {lab=VSSA}
+C {devices/lab_pin.sym} -1180 620 0 1 {name=l904 sig_type=std_logic lab=VSSA}
+T {holds XS within 3 mV of
+VSSA against MS1's 0.5 to
+0.9 uA, so the kick waits
+for PD to fall} -1040 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -800 620 0 0 {name=MPDB
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N -780 590 -780 570 {lab=VDDA}
+C {devices/lab_pin.sym} -780 570 0 1 {name=l905 sig_type=std_logic lab=VDDA}
+N -820 620 -840 620 {lab=PDB}
+C {devices/lab_pin.sym} -840 620 0 0 {name=l906 sig_type=std_logic lab=PDB}
+N -780 650 -780 670 {lab=VPB}
+C {devices/lab_pin.sym} -780 670 0 1 {name=l907 sig_type=std_logic lab=VPB}
+N -780 620 -740 620 {lab=VDDA}
+C {devices/lab_pin.sym} -740 620 0 1 {name=l908 sig_type=std_logic lab=VDDA}
+T {stops the bias core} -600 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -360 620 0 0 {name=MPDN
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -340 590 -340 570 {lab=VNB}
+C {devices/lab_pin.sym} -340 570 0 1 {name=l909 sig_type=std_logic lab=VNB}
+N -380 620 -400 620 {lab=PD}
+C {devices/lab_pin.sym} -400 620 0 0 {name=l910 sig_type=std_logic lab=PD}
+N -340 650 -340 670 {lab=VSSA}
+C {devices/lab_pin.sym} -340 670 0 1 {name=l911 sig_type=std_logic lab=VSSA}
+N -340 620 -300 620 {lab=VSSA}
+C {devices/lab_pin.sym} -300 620 0 1 {name=l912 sig_type=std_logic lab=VSSA}
+T {empties VNB, so MS2
+lets the kick fire
+on every exit} -160 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 80 620 0 0 {name=MPDO
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 100 590 100 570 {lab=XO1}
+C {devices/lab_pin.sym} 100 570 0 1 {name=l913 sig_type=std_logic lab=XO1}
+N 60 620 40 620 {lab=PD}
+C {devices/lab_pin.sym} 40 620 0 0 {name=l914 sig_type=std_logic lab=PD}
+N 100 650 100 670 {lab=VSSA}
+C {devices/lab_pin.sym} 100 670 0 1 {name=l915 sig_type=std_logic lab=VSSA}
+N 100 620 140 620 {lab=VSSA}
+C {devices/lab_pin.sym} 140 620 0 1 {name=l916 sig_type=std_logic lab=VSSA}
+T {keeps MN3 off} 280 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 620 0 0 {name=MPDU
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 540 590 540 570 {lab=VDDA}
+C {devices/lab_pin.sym} 540 570 0 1 {name=l917 sig_type=std_logic lab=VDDA}
+N 500 620 480 620 {lab=PDB}
+C {devices/lab_pin.sym} 480 620 0 0 {name=l918 sig_type=std_logic lab=PDB}
+N 540 650 540 670 {lab=OUT}
+C {devices/lab_pin.sym} 540 670 0 1 {name=l919 sig_type=std_logic lab=OUT}
+N 540 620 580 620 {lab=VDDA}
+C {devices/lab_pin.sym} 580 620 0 1 {name=l920 sig_type=std_logic lab=VDDA}
+T {VBPREF to VDDA: the
+reference PMOS and
+its copies off} 720 600 0 0 0.2 0.2 {}
+T {standard-Vt switches: off, each leaks under 5 pA at ff, 85 C} -1300 740 0 0 0.2 0.2 {}
+T {SLEW BOOST} -1300 800 0 0 0.45 0.45 {}
+T {Leaving power-down, CC must move from VDDA to its working voltage. While the reference is far from its
+final current MBN outruns MBD, XB falls and MBT adds about 6 uA to the tail, so CC slews two to three times
+faster. Once settled MBD could carry three to seven times MBN's current, so the boost ends between a seventh
+and a third of the final current and XB then sits within 0.15 V of VDDA. Every gate here is small: the
+loop's output, VPB and VNB see no more than a square micrometre each.} -1300 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1240 960 0 0 {name=MBD
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N -1220 930 -1220 910 {lab=VDDA}
+C {devices/lab_pin.sym} -1220 910 0 1 {name=l921 sig_type=std_logic lab=VDDA}
+N -1260 960 -1280 960 {lab=OUT}
+C {devices/lab_pin.sym} -1280 960 0 0 {name=l922 sig_type=std_logic lab=OUT}
+N -1220 990 -1220 1010 {lab=XB}
+C {devices/lab_pin.sym} -1220 1010 0 1 {name=l923 sig_type=std_logic lab=XB}
+N -1220 960 -1180 960 {lab=VDDA}
+C {devices/lab_pin.sym} -1180 960 0 1 {name=l924 sig_type=std_logic lab=VDDA}
+T {a small gate on
+the loop's output} -1040 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 960 0 0 {name=MBN
+W=0.5
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -680 930 -680 910 {lab=XB}
+C {devices/lab_pin.sym} -680 910 0 1 {name=l925 sig_type=std_logic lab=XB}
+N -720 960 -740 960 {lab=VNB}
+C {devices/lab_pin.sym} -740 960 0 0 {name=l926 sig_type=std_logic lab=VNB}
+N -680 990 -680 1010 {lab=VSSA}
+C {devices/lab_pin.sym} -680 1010 0 1 {name=l927 sig_type=std_logic lab=VSSA}
+N -680 960 -640 960 {lab=VSSA}
+C {devices/lab_pin.sym} -640 960 0 1 {name=l928 sig_type=std_logic lab=VSSA}
+T {MNB1's density,
+0.6 to 2.3 uA} -500 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -160 960 0 0 {name=MBT
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N -140 930 -140 910 {lab=VDDA}
+C {devices/lab_pin.sym} -140 910 0 1 {name=l929 sig_type=std_logic lab=VDDA}
+N -180 960 -200 960 {lab=VPB}
+C {devices/lab_pin.sym} -200 960 0 0 {name=l930 sig_type=std_logic lab=VPB}
+N -140 990 -140 1010 {lab=XBS}
+C {devices/lab_pin.sym} -140 1010 0 1 {name=l931 sig_type=std_logic lab=XBS}
+N -140 960 -100 960 {lab=VDDA}
+C {devices/lab_pin.sym} -100 960 0 1 {name=l932 sig_type=std_logic lab=VDDA}
+T {about 6 uA} 40 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 380 960 0 0 {name=MBS
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 400 930 400 910 {lab=XBS}
+C {devices/lab_pin.sym} 400 910 0 1 {name=l933 sig_type=std_logic lab=XBS}
+N 360 960 340 960 {lab=XB}
+C {devices/lab_pin.sym} 340 960 0 0 {name=l934 sig_type=std_logic lab=XB}
+N 400 990 400 1010 {lab=XT}
+C {devices/lab_pin.sym} 400 1010 0 1 {name=l935 sig_type=std_logic lab=XT}
+N 400 960 440 960 {lab=VDDA}
+C {devices/lab_pin.sym} 440 960 0 1 {name=l936 sig_type=std_logic lab=VDDA}
+T {switch on the tail side:
+the tail sees one small
+drain} 580 940 0 0 0.2 0.2 {}

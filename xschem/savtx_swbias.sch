@@ -249,3 +249,30 @@ C {devices/lab_wire.sym} 840 -300 0 0 {name=l5 sig_type=std_logic lab=VPU}
 C {devices/lab_wire.sym} 340 -250 0 0 {name=l6 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 560 220 0 0 {name=l7 sig_type=std_logic lab=VBN}
 C {devices/lab_wire.sym} 600 20 0 0 {name=l8 sig_type=std_logic lab=VG}
+C {devices/ipin.sym} -360 420 0 0 {name=p_PDB lab=PDB}
+T {POWER-DOWN} -60 480 0 0 0.45 0.45 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 620 0 0 {name=MPDG
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 120 590 120 570 {lab=VDDA}
+C {devices/lab_pin.sym} 120 570 0 1 {name=l901 sig_type=std_logic lab=VDDA}
+N 80 620 60 620 {lab=PDB}
+C {devices/lab_pin.sym} 60 620 0 0 {name=l902 sig_type=std_logic lab=PDB}
+N 120 650 120 670 {lab=VPD}
+C {devices/lab_pin.sym} 120 670 0 1 {name=l903 sig_type=std_logic lab=VPD}
+N 120 620 160 620 {lab=VDDA}
+C {devices/lab_pin.sym} 160 620 0 1 {name=l904 sig_type=std_logic lab=VDDA}
+T {VPD to VDDA: MPA off, and
+MPU through RPU; without it
+MPU leaks about 1 uA} 300 600 0 0 0.2 0.2 {}

@@ -16,6 +16,7 @@ B 5 -2.5 77.5 2.5 82.5 {name=VSSA dir=inout}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=VBN dir=in}
 B 5 -122.5 17.5 -117.5 22.5 {name=VBNC dir=in}
 B 5 117.5 -2.5 122.5 2.5 {name=VSWH dir=out}
+B 5 -62.5 77.5 -57.5 82.5 {name=PDB dir=in}
 L 4 0 -80 0 -60 {}
 T {VDDA} 0 -56 0 0 0.2 0.2 {hcenter=true}
 L 4 0 60 0 80 {}
@@ -26,5 +27,7 @@ L 4 -120 20 -100 20 {}
 T {VBNC} -95 14 0 0 0.2 0.2 {}
 L 4 100 0 120 0 {}
 T {VSWH} 95 -6 0 1 0.2 0.2 {}
+L 4 -60 60 -60 80 {}
+T {PDB} -60 44 0 0 0.2 0.2 {hcenter=true}
 T {@symname} 0 -6 0 0 0.3 0.3 {hcenter=true}
 T {@name} 100 -74 0 1 0.2 0.2 {}

@@ -651,3 +651,198 @@ N 3120 340 3160 340 {lab=VSSA}
 C {devices/lab_pin.sym} 3160 340 0 1 {name=l111 sig_type=std_logic lab=VSSA}
 T {W/L of 1/21 on VBPREF:\n0.47 uA into nine units} 3300 -50 0 0 0.25 0.25 {}
 T {MTR, MTRL: a unit mirrors 52 nA,\n0.135 % of full scale at ss} 3300 130 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -500 -60 0 0 {name=p_PD lab=PD}
+T {POWER-DOWN} -60 520 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 660 0 0 {name=MPDN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 260 630 260 610 {lab=VBN}
+C {devices/lab_pin.sym} 260 610 0 1 {name=l901 sig_type=std_logic lab=VBN}
+N 220 660 200 660 {lab=PD}
+C {devices/lab_pin.sym} 200 660 0 0 {name=l902 sig_type=std_logic lab=PD}
+N 260 690 260 710 {lab=VSSA}
+C {devices/lab_pin.sym} 260 710 0 1 {name=l903 sig_type=std_logic lab=VSSA}
+N 260 660 300 660 {lab=VSSA}
+C {devices/lab_pin.sym} 300 660 0 1 {name=l904 sig_type=std_logic lab=VSSA}
+T {VBN and VBNC to VSSA: the
+manifold, the switch bias and
+the array off; the copy leg is
+off with VBPREF at VDDA} 440 640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 840 0 0 {name=MPDC
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 260 810 260 790 {lab=VBNC}
+C {devices/lab_pin.sym} 260 790 0 1 {name=l905 sig_type=std_logic lab=VBNC}
+N 220 840 200 840 {lab=PD}
+C {devices/lab_pin.sym} 200 840 0 0 {name=l906 sig_type=std_logic lab=PD}
+N 260 870 260 890 {lab=VSSA}
+C {devices/lab_pin.sym} 260 890 0 1 {name=l907 sig_type=std_logic lab=VSSA}
+N 260 840 300 840 {lab=VSSA}
+C {devices/lab_pin.sym} 300 840 0 1 {name=l908 sig_type=std_logic lab=VSSA}
+T {XT START-UP} 1700 520 0 0 0.5 0.5 {}
+T {MTB alone takes several microseconds to charge the gates of
+72 units. While XT is low MKD lets MKP pull XK high and MKF
+charges XT. Near XT's final value MKD holds XK low and MKF is
+off by 0.6 V, so the units' current is MTB's alone. MKP takes
+its current from VBN, which loads nothing in the reference loop.} 1700 580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 840 0 0 {name=MKN
+W=1
+L=3.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1920 810 1920 790 {lab=XM}
+C {devices/lab_pin.sym} 1920 790 0 1 {name=l909 sig_type=std_logic lab=XM}
+N 1880 840 1860 840 {lab=VBN}
+C {devices/lab_pin.sym} 1860 840 0 0 {name=l910 sig_type=std_logic lab=VBN}
+N 1920 870 1920 890 {lab=VSSA}
+C {devices/lab_pin.sym} 1920 890 0 1 {name=l911 sig_type=std_logic lab=VSSA}
+N 1920 840 1960 840 {lab=VSSA}
+C {devices/lab_pin.sym} 1960 840 0 1 {name=l912 sig_type=std_logic lab=VSSA}
+T {about 0.5 uA} 2100 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1020 0 0 {name=MKM
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1920 990 1920 970 {lab=VDDA}
+C {devices/lab_pin.sym} 1920 970 0 1 {name=l913 sig_type=std_logic lab=VDDA}
+N 1880 1020 1860 1020 {lab=XM}
+C {devices/lab_pin.sym} 1860 1020 0 0 {name=l914 sig_type=std_logic lab=XM}
+N 1920 1050 1920 1070 {lab=XM}
+C {devices/lab_pin.sym} 1920 1070 0 1 {name=l915 sig_type=std_logic lab=XM}
+N 1920 1020 1960 1020 {lab=VDDA}
+C {devices/lab_pin.sym} 1960 1020 0 1 {name=l916 sig_type=std_logic lab=VDDA}
+T {2/4 for 2 % matching} 2100 1000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1200 0 0 {name=MKP
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1920 1170 1920 1150 {lab=VDDA}
+C {devices/lab_pin.sym} 1920 1150 0 1 {name=l917 sig_type=std_logic lab=VDDA}
+N 1880 1200 1860 1200 {lab=XM}
+C {devices/lab_pin.sym} 1860 1200 0 0 {name=l918 sig_type=std_logic lab=XM}
+N 1920 1230 1920 1250 {lab=XK}
+C {devices/lab_pin.sym} 1920 1250 0 1 {name=l919 sig_type=std_logic lab=XK}
+N 1920 1200 1960 1200 {lab=VDDA}
+C {devices/lab_pin.sym} 1960 1200 0 1 {name=l920 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1380 0 0 {name=MKD
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1920 1350 1920 1330 {lab=XK}
+C {devices/lab_pin.sym} 1920 1330 0 1 {name=l921 sig_type=std_logic lab=XK}
+N 1880 1380 1860 1380 {lab=XT}
+C {devices/lab_pin.sym} 1860 1380 0 0 {name=l922 sig_type=std_logic lab=XT}
+N 1920 1410 1920 1430 {lab=VSSA}
+C {devices/lab_pin.sym} 1920 1430 0 1 {name=l923 sig_type=std_logic lab=VSSA}
+N 1920 1380 1960 1380 {lab=VSSA}
+C {devices/lab_pin.sym} 1960 1380 0 1 {name=l924 sig_type=std_logic lab=VSSA}
+T {at XT's final value it
+would carry 1.5 to 1.9
+times MKP's current} 2100 1360 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1560 0 0 {name=MKF
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1920 1530 1920 1510 {lab=VDDA}
+C {devices/lab_pin.sym} 1920 1510 0 1 {name=l925 sig_type=std_logic lab=VDDA}
+N 1880 1560 1860 1560 {lab=XK}
+C {devices/lab_pin.sym} 1860 1560 0 0 {name=l926 sig_type=std_logic lab=XK}
+N 1920 1590 1920 1610 {lab=XT}
+C {devices/lab_pin.sym} 1920 1610 0 1 {name=l927 sig_type=std_logic lab=XT}
+N 1920 1560 1960 1560 {lab=VSSA}
+C {devices/lab_pin.sym} 1960 1560 0 1 {name=l928 sig_type=std_logic lab=VSSA}
+T {up to tens of uA into XT} 2100 1540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1740 0 0 {name=MPDK
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1920 1710 1920 1690 {lab=XK}
+C {devices/lab_pin.sym} 1920 1690 0 1 {name=l929 sig_type=std_logic lab=XK}
+N 1880 1740 1860 1740 {lab=PD}
+C {devices/lab_pin.sym} 1860 1740 0 0 {name=l930 sig_type=std_logic lab=PD}
+N 1920 1770 1920 1790 {lab=VSSA}
+C {devices/lab_pin.sym} 1920 1790 0 1 {name=l931 sig_type=std_logic lab=VSSA}
+N 1920 1740 1960 1740 {lab=VSSA}
+C {devices/lab_pin.sym} 1960 1740 0 1 {name=l932 sig_type=std_logic lab=VSSA}
+T {kick off in power-down} 2100 1720 0 0 0.25 0.25 {}

@@ -21,6 +21,7 @@ B 5 -122.5 97.5 -117.5 102.5 {name=TRIM4 dir=in}
 B 5 -122.5 137.5 -117.5 142.5 {name=TRIM5 dir=in}
 B 5 117.5 -22.5 122.5 -17.5 {name=VBN dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=VBNC dir=out}
+B 5 117.5 137.5 122.5 142.5 {name=PD dir=in}
 L 4 -100 -180 100 -180 {}
 L 4 100 -180 100 180 {}
 L 4 100 180 -100 180 {}
@@ -53,5 +54,7 @@ L 4 100 -20 120 -20 {}
 T {VBN} 95 -26 0 1 0.2 0.2 {}
 L 4 100 20 120 20 {}
 T {VBNC} 95 14 0 1 0.2 0.2 {}
+L 4 100 140 120 140 {}
+T {PD} 95 134 0 1 0.2 0.2 {}
 T {@symname} 0 -6 0 0 0.3 0.3 {hcenter=true}
 T {@name} 100 -194 0 1 0.2 0.2 {}

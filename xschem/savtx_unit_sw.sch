@@ -12,21 +12,25 @@ T {Minimum size, since it
 drives only the two CLKB
 gates of this cell.} -190 -630 0 0 0.2 0.2 {}
 T {Minimum size, as MCP.} -190 -460 0 0 0.2 0.2 {}
-T {MP3: minimum size,
-since the 25 ns
-transparent half
-period leaves ample
-time for the AOI21.} 150 -500 0 0 0.2 0.2 {}
-T {MP4, MP2, MN2, MN3 and
-MN4: minimum size, as
-MP3.} 330 -500 0 0 0.2 0.2 {}
-T {MP1: minimum size. The
-clocked device sits next
-to QB, so inputs that
-change after closing share
-no charge with QB.} 690 -600 0 0 0.2 0.2 {}
-T {MN1: minimum size,
-next to QB as MP1.} 690 -40 0 0 0.2 0.2 {}
+T {MP3: 0.84 um. QB
+charges through MP3
+or MP4, MP2 and MP1
+in series at turn-off,
+which at 0.42 um took
+the drawn cell 1.45 ns
+from CLKL at ss_cold.} 150 -500 0 0 0.2 0.2 {}
+T {MP4 and MP2: as MP3.} 330 -380 0 0 0.2 0.2 {}
+T {MP1: as MP3. The clocked
+device sits next to QB, so
+inputs that change after
+closing share no charge
+with QB.} 690 -600 0 0 0.2 0.2 {}
+T {MN1: 0.84 um, next to QB
+as MP1. With only the PMOS
+stack widened, turning on
+through MN1, MN3 and MN4
+became the slower edge.
+MN2, MN3 and MN4 as MN1.} 690 -40 0 0 0.2 0.2 {}
 T {MP5: minimum size,
 since Q drives only
 small gates: MPDP,
@@ -239,7 +243,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 120 -600 0 0 {name=MP3
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -253,7 +257,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=MP4
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -267,7 +271,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 480 -440 0 0 {name=MP2
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -281,7 +285,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 660 -320 0 0 {name=MP1
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -295,7 +299,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 660 -160 0 0 {name=MN1
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -309,7 +313,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 120 0 0 0 {name=MN3
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -323,7 +327,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=MN2
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -337,7 +341,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 120 0 0 {name=MN4
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1

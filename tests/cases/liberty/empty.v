@@ -1,0 +1,3 @@
+module savtx_decoder(clk);
+  input clk;
+endmodule

@@ -97,12 +97,13 @@ signoff's jobs by free memory as well as cores. Where the time went and what cut
 | trim leg | [xschem/savtx_trimleg.sch](xschem/savtx_trimleg.sch), [notes](doc/trim_leg.md) | [schematic](doc/schematic_savtx_trimleg.png) | [bench/trim.sp](bench/trim.sp) |
 | manifold row | [xschem/savtx_manifold_row.sch](xschem/savtx_manifold_row.sch) | [schematic](doc/schematic_savtx_manifold_row.png) | [bench/static.sp](bench/static.sp) |
 | switch bias | [xschem/savtx_swbias.sch](xschem/savtx_swbias.sch) | [schematic](doc/schematic_savtx_swbias.png) | [bench/dac.sp](bench/dac.sp) |
-| unit switch cell | [xschem/savtx_unit_sw.sch](xschem/savtx_unit_sw.sch), drawn by [layout/savtx_unit_sw.tcl](layout/savtx_unit_sw.tcl) | [schematic](doc/schematic_savtx_unit_sw.png), [layout](doc/unit_sw_layout.png), [notes](doc/unit_sw_layout.md) | [bench/dac.sp](bench/dac.sp) |
+| unit switch cell | [xschem/savtx_unit_sw.sch](xschem/savtx_unit_sw.sch), drawn by [layout/savtx_unit_sw.tcl](layout/savtx_unit_sw.tcl) | [schematic](doc/schematic_savtx_unit_sw.png), [layout](doc/unit_sw_layout.png), [notes](doc/unit_sw_layout.md) | [bench/unit_sw.sp](bench/unit_sw.sp), [bench/hold.sp](bench/hold.sp), [bench/dac.sp](bench/dac.sp) |
 | source array | [spice/savtx_srcarray.spice](spice/savtx_srcarray.spice) (typed out by [spice/gen_srcarray.tcl](spice/gen_srcarray.tcl)), drawn by [layout/savtx_srcarray.tcl](layout/savtx_srcarray.tcl) | [layout](doc/srcarray_layout.png), [notes](doc/srcarray_layout.md) | [bench/static.sp](bench/static.sp), [bench/srcarray.sp](bench/srcarray.sp) |
 | switch array | [spice/savtx_swarray.spice](spice/savtx_swarray.spice) (typed out by [spice/gen_swarray.tcl](spice/gen_swarray.tcl)) | | [bench/dac.sp](bench/dac.sp) |
 | clock and data buffers | [spice/savtx_clkdata.spice](spice/savtx_clkdata.spice) | | [bench/dac.sp](bench/dac.sp) |
 | channel | [spice/savtx_channel.spice](spice/savtx_channel.spice) | | [bench/dac.sp](bench/dac.sp) |
 | core (single DAC) | [spice/savtx_core.spice](spice/savtx_core.spice) | | [bench/dac.sp](bench/dac.sp), [bench/ripple.sp](bench/ripple.sp) |
+| power-down | PD in the leaf cells above, [notes](doc/power_down.md) | | [bench/pd.sp](bench/pd.sp), [bench/pdrun.sp](bench/pdrun.sp) |
 | I/Q pair | [spice/savtx_iq.spice](spice/savtx_iq.spice) | | [bench/iq.sp](bench/iq.sp), [bench/loop_iq.sp](bench/loop_iq.sp), [bench/refstep_iq.sp](bench/refstep_iq.sp), [bench/trim.sp](bench/trim.sp) |
 | decoder | [rtl/savtx_decoder.sv](rtl/savtx_decoder.sv) | [routed](doc/decoder_layout.png) | [bench/decoder](bench/decoder), [flow](flow) |
 | model | [model/savtx_dac.sv](model/savtx_dac.sv), pair [model/savtx_iq.sv](model/savtx_iq.sv) | [spectrum](doc/plot_spectrum.png) | [bench/model.sp](bench/model.sp), [bench/model](bench/model), [bench/measure/image.tcl](bench/measure/image.tcl) |
@@ -123,8 +124,8 @@ needs). Only a configuration whose last line is SIGNOFF PASS is signed off. Othe
 targets while designing: `make demo` (the whole DAC at tt), `make static CORNER=tt` (one static sweep without
 mismatch), `make flow` (the decoder through the OpenROAD flow), `make antenna` (Magic's antenna
 ratios on the drawn array, also part of `make test`), `make schematic-images`,
-`make layout-image`, `make decoder-image`, `make unit-sw-layout` (the drawn unit switch cell, not
-yet simulated) and `make datasheet-plots LABEL="CI run of ..."` (the
+`make layout-image`, `make decoder-image`, `make unit-sw-layout` (the drawn unit switch cell alone)
+and `make datasheet-plots LABEL="CI run of ..."` (the
 committed pictures; gnuplot and ImageMagick).
 
 The project needs `signoff`, the team's sign-off command, beside xschem, ngspice 45, Verilator,
@@ -137,6 +138,7 @@ Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow s
 |---|---|---|
 | Schematic | xschem/ (leaf cells), spice/ (levels above) | every bench |
 | Extracted array | Magic extraction of build/layout/savtx_srcarray.gds, capacitance only | dac, static, ripple, model; signoff/savtx_array.toml |
+| Extracted switch cell | Magic extraction of build/layout/savtx_unit_sw.gds, capacitance only | unit_sw and hold in signoff/savtx_unit_sw.toml; its port wiring as estimates in spice/gen_swarray.tcl for every whole-DAC bench |
 | Real-number model | model/savtx_dac.sv, with its parameters from the transistors at each corner and seed | model |
 | RTL | rtl/savtx_decoder.sv (rtl/savtx_decoder_cosim.v wraps it for d_cosim) | decoder; dac and ripple through Verilator |
 | Routed decoder | build/flow/results/sky130hd/savtx_decoder/base/6_final.gds from `make flow` | flow |
@@ -159,16 +161,18 @@ list. Outside the sign-off, these stay open:
   values left the reference drifting within the simulator's tolerance and moved the model deck's
   transistor INL by 0.0034 LSB, so the static figures may carry an error of that order
   ([doc/failures/model-operating-point-drift.md](doc/failures/model-operating-point-drift.md)).
-- After power-up the trim units' bias settles slowly: at trim code 0, VBN takes up to 8.2 us to
-  come within 1 % of final at the ff, 85 C crossing, where the reference current takes 2.6 us. No
-  row reads it yet ([doc/design_review.rst](doc/design_review.rst), row 44).
+- The start-up after a supply ramp was not rerun at the corner crossings since the trim units'
+  node XT got its start-up pull ([doc/design_review.rst](doc/design_review.rst), row 44). The
+  wake row reads the channel's full scale at trim code 0 at every corner.
+- After a power-down VSWH comes within 10 mV of its final level 9.5 to 12.6 us after PD falls,
+  later than the full scale that the wake row reads. The current in power-down leaves out the
+  switch array's leakage ([doc/power_down.md](doc/power_down.md)).
 - The trim's margins are thin: its smaller half span is 4.09 % at ss (limit 4 %) and its largest
   step 0.177 % at ff (limit 0.18 %) in the design runs of [doc/trim_leg.md](doc/trim_leg.md).
-- The unit switch cell is drawn ([doc/unit_sw_layout.md](doc/unit_sw_layout.md)) but has no
-  configuration yet, and every bench still runs its schematic. In a scratch configuration its
-  extraction made a static run at tt about a fifth longer. The switch array's estimates of the
-  CLKL and row-line wiring assume smaller cells and are three to five times below what a row of
-  drawn cells puts on those lines (signoff/pending).
+- The drawn unit switch cell passes its own configuration, but the benches of the whole DAC run its
+  schematic with the drawn cell's port wiring added: its extraction in all 127 cells would take
+  two-core CI to about 113 minutes (signoff/pending,
+  [doc/failures/unit-sw-extraction-cost.md](doc/failures/unit-sw-extraction-cost.md)).
 - The trim leg, the reference and the pair's floorplan are not drawn.
-- The hold margin at the latches moves with the simulator's time step; its lowest CI figure is
-  1.75 ns at ff_hot, against the 1 ns of the timing plan.
+- The dac bench still prints a hold margin that moves with its time step. The hold row reads the
+  margin on one row of drawn cells with a 10 ps step ([doc/hold_margin.md](doc/hold_margin.md)).
