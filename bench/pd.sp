@@ -59,8 +59,8 @@ set wr_vecnames
 save v(pd) i(vdda) i(vddl) i(vccd) @m.xrow0.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrow0.xmc2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrow0.xmc3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrow0.xmc4.msky130_fd_pr__pfet_01v8_lvt[id]
 * 50 ns steps where nothing moves, as in the start-up bench
 tran 5n 81.6u 0 50n
-* Row 0's cascodes carry the current of its unit diode, whose gates the row's 16 unit sources
-* share, so it follows the channel's full scale.
+* Row 0's cascodes carry the current of its four replica units, whose gates the row's 16 unit
+* sources share, so it follows the channel's full scale.
 let row_current = @m.xrow0.xmc1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xrow0.xmc2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xrow0.xmc3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xrow0.xmc4.msky130_fd_pr__pfet_01v8_lvt[id]
 let pd_volts = v(pd)
 let vdda_current = -i(vdda)

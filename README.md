@@ -40,12 +40,12 @@ the mismatch runs, the model, the pair and the plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| Settled error over the code sequence | 0.5 LSB | 0.0062 | 0.0038 | 0.0127 | extracted |
-| Settling of the full-scale steps | 40 ns | 4.03 | 4.25 | 4.18 | extracted |
-| Power from VDDA and VDDL, sine code | 6 mW (tt) | 3.43 | 3.06 | 3.82 | extracted |
+| Settled error over the code sequence | 0.5 LSB | 0.0063 | 0.0038 | 0.0128 | extracted |
+| Settling of the full-scale steps | 40 ns | 4.51 | 5.05 | 4.74 | extracted |
+| Power from VDDA and VDDL, sine code | 6 mW (tt) | 3.48 | 3.10 | 3.88 | extracted |
 | Full scale at code 127 | 1.2319 to 1.3081 mA | 1.2746 | 1.2760 | 1.2774 | extracted |
-| DNL / INL, worst of 40 seeds | 0.5 / 1.0 LSB | | 0.032 / 0.300 | | extracted |
-| Full scale, lowest of 40 seeds | 1.2319 mA | | 1.2566 | | extracted |
+| DNL / INL, worst of 40 seeds | 0.5 / 1.0 LSB | | 0.036 / 0.277 | | extracted |
+| Full scale, lowest of 40 seeds | 1.2319 mA | | 1.2662 | | extracted |
 | Ripple at 1 MHz for 50 mV on VDDA | 2.5 mV | 0.42 | 0.53 | 0.34 | extracted |
 | Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 79.7 | 75.1 | 85.2 | extracted |
 | Reference loop phase margin, worst of -40/27/85 C | 55 deg | 78.8 | 82.3 | 74.2 | schematic |

@@ -21,6 +21,7 @@ current from an off-chip resistor.
 | CODE[6:0] | input | offset-binary code, launched 1 ns or more after CLK's falling edge |
 | RST_N | input | asynchronous reset of the decoder to code 0 |
 | TRIM[5:0] | input | gain trim, static VDDL levels; code 32 (TRIM[5] high) gives the untrimmed full scale |
+| PD | input | power-down at VDDL's level, high is off |
 | VREF | input | reference voltage, 0.40 V through 1 kohm |
 | RSET | analog | off-chip 10 kohm to ground with its pad capacitance; IREF = VREF / RSET |
 | OUTP, OUTN | output | differential output, 0 to 254 mV on each side |
@@ -104,6 +105,53 @@ by `make layout-image`):
 
 ![Source array layout](srcarray_layout.png)
 
+## Power-down
+
+While PD is high the op-amp and its bias, the reference PMOS, the trim leg, the manifold and the
+switch bias carry no current, a kit clock gate (sky130_fd_sc_hd__sdlclkp_1) at the clock root holds
+the latch clocks and DCLK low, and no current reaches the outputs. The decoder keeps its registers.
+When PD falls the bias starts again, with a slew boost in the op-amp and a start-up pull on the
+trim units' bias, and the clock may run once the full scale has woken. The design is in
+[power_down.md](power_down.md).
+
+| Parameter | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|
+| Current from VDDA, VDDL and VCCD 20 us after PD rises | 5 uA at tt | 0.71 uA | 0.43 uA | 1.17 uA (printed) | schematic |
+| Decoder leakage from the kit's Liberty (printed) | | 0.0002 uA | | 0.48 uA | gate netlist |
+| PD falling to full scale within 1 %, worst of pulses of 0.1, 1 and 20 us, at -40 and 85 C | 10 us | 6.68 us | 7.77 us | 5.81 us | schematic |
+| Settled error of full-scale steps after a power-down | 0.5 LSB | 0.021 | | | extracted array |
+| Latch clock edges while PD is high and CLK runs | 0 | 0 | | | extracted array |
+
+Figures from design runs (`signoff sim`) of commit 152163e's tree: the pd bench at every corner,
+-40 and 85 C, holds the bias section with the clock gate and the line buffers; the pdrun bench is
+the whole DAC at tt. The current in power-down leaves out the switch array's leakage. The decoder's
+leakage comes from a Yosys gate netlist of rtl/savtx_decoder.sv (48 cells) and the kit's Liberty at
+the nearest temperature and supply. After a 20 us pulse VSWH comes within 10 mV of its level 9.5 to
+12.6 us after PD falls, later than the full scale.
+
+## Unit switch cell
+
+The unit switch cell is drawn by [layout/savtx_unit_sw.tcl](../layout/savtx_unit_sw.tcl), 21.6 by
+9.6 um, so 16 cells abut under the 16 columns of the source array
+([unit_sw_layout.md](unit_sw_layout.md)). signoff/savtx_unit_sw.toml judges it alone on its
+extraction: no DRC error, an LVS match of 24 devices and 10 ports, and three rows on one cell in a
+row of 16 and one on a row of 16 with its clock and data paths.
+
+| Parameter | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| CLKL falling to the crossing of GP and GN, slower edge | 1.34 ns | 0.52 | 0.90 | 0.35 |
+| Move of S around a switching edge | 100 mV | 26.0 | 35.1 | 19.4 |
+| Level at which GP and GN cross (stretch) | 0.18 V | 0.315 | 0.304 | 0.294 |
+| Hold margin at the latches | 1 ns | 3.62 | 6.46 | 2.63 |
+
+Figures from design runs of `signoff run signoff/savtx_unit_sw.toml` and `signoff sim` of its
+hold bench on the same tree (extracted cell; the kit's cells as signoff extracts them). The benches
+of the whole DAC run the cell's schematic with the drawn cell's port wiring added to every line:
+its extraction in all 127 cells would not fit CI on two cores
+([failures/unit-sw-extraction-cost.md](failures/unit-sw-extraction-cost.md)).
+
+![Unit switch cell layout](unit_sw_layout.png)
+
 ## Real-number model
 
 model/savtx_dac.sv takes the code through the RTL decoder on CLK delayed by 3 ns, through the
@@ -168,6 +216,7 @@ clock tree and loads. CLK and RST_N are shared, so both channels retime on the s
 | TRIM_I[5:0], TRIM_Q[5:0] | input | static VDDL levels; full scale rises with the code, 32 is the untrimmed full scale |
 | VREF, RSET | input, analog | as the single DAC, one pair for both channels |
 | OUTP_I, OUTN_I, OUTP_Q, OUTN_Q | output | each channel's differential output |
+| PD | input | power-down of both channels and the shared reference, as the single DAC |
 
 ### Gain trim
 
@@ -222,7 +271,9 @@ margin of at least 68.8 degrees (ff_hot, -40 C), and a reference step overshoots
 - The corner crossings of the bias benches were run outside CI on the schematic of commit 8faa190
   (doc/crossings.md). The pair's reference step overshoots 4.58 % at ss with low passives. The
   dac, ripple and static benches there are still those of commit 3a9597b.
-- After power-up the trim units' bias settles slowly: at trim code 0, VBN comes within 1 % of final
-  8.2 us after a fast ramp at the ff, 85 C crossing (doc/crossings.md).
-- The hold margin moves with the simulator's time step (1.51 to 2.61 ns at tt over three decks);
-  its lowest CI figure is 1.75 ns at ff_hot.
+- The start-up after a supply ramp was not rerun at the corner crossings since the trim units'
+  bias got its start-up pull.
+- The hold margin printed by the dac bench moves with its time step; the hold row above is read
+  with a 10 ps step on one row of drawn cells.
+- The benches of the whole DAC simulate the unit switch cell's schematic with its drawn wiring as
+  estimates, not its extraction.

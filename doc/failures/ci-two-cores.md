@@ -143,3 +143,26 @@ under `taskset -c 0,1` and ended SIGNOFF PASS for both configurations. Its stati
 5404 s. A clean clone of d220ccc, with the start-up and step benches' time steps and the shorter
 pair transient too, took 90 minutes (5429 s) under `taskset -c 2,3`, also SIGNOFF PASS.
 For its first 26 minutes the run of 099bce7 shared the machine with it.
+
+## Later: power-down and the drawn switch cell
+Power-down adds the pd bench (eight runs of the bias section, about 37 s each on one core), one
+whole-DAC transient after a power-down at tt (pdrun) and a planted slip on the pd bench. The drawn
+switch cell adds its own configuration, signoff/savtx_unit_sw.toml (DRC, LVS, extraction, three
+short runs of bench/unit_sw.sp and three of the hold bench, about 30 s each), which runs beside
+the main configuration.
+
+Tried or measured on the way (one core each, signoff's flags):
+
+- The extracted switch cell in every whole-DAC bench: a static run a fifth longer, about 113
+  minutes in all. Left out, with its own note (unit-sw-extraction-cost.md).
+- Static codes of 5 ns instead of 6 ns (schematic cell, ss_cold and seeds 1 and 2 on the tree of
+  d220ccc): 3 % less time, and codes moved by up to 0.019 LSB (INL of seed 1 from 0.249 to 0.261).
+  Dropped.
+- The pdrun transient with a largest step of 50 ns instead of 10 ns: 197 s against 225 s, with
+  error_lsb moved by 0.0001 LSB. Kept, with seven clock periods after the wake instead of eleven.
+- The first clock gate, sky130_fd_sc_hd__dlclkp_1, made every whole-DAC operating point take
+  dynamic gmin stepping: a static run at ss_cold seed 1 took 1362 iterations for its operating
+  point against 37 and ran 174 s. The scan version sdlclkp_1 with its scan enable low, and starting
+  values for the new nodes from bench/gen_core_nodeset.tcl, bring ss_cold back (three static runs
+  in 382 s against 375 s before power-down). At tt the operating point still steps gmin (static at
+  tt 159 s against 128 s). Of the 43 static runs only the one at tt pays for it.
