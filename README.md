@@ -47,10 +47,10 @@ the mismatch runs, the model, the pair and the plots.
 | DNL / INL, worst of 40 seeds | 0.5 / 1.0 LSB | | 0.036 / 0.277 | | extracted |
 | Full scale, lowest of 40 seeds | 1.2319 mA | | 1.2662 | | extracted |
 | Ripple at 1 MHz for 50 mV on VDDA | 2.5 mV | 0.42 | 0.53 | 0.34 | extracted |
-| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 79.7 | 75.1 | 85.2 | extracted |
+| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 73.3 | 71.2 | 75.6 | extracted |
 | Reference loop phase margin, worst of -40/27/85 C | 55 deg | 78.8 | 82.3 | 74.2 | schematic |
 | Reference step overshoot | 5 % | 0.003 | 0.021 | 0.000 | schematic |
-| Start-up to 1 % of VREF/RSET | 20 us | 1.58 | 2.37 | 1.50 | schematic |
+| Start-up to 1 % of VREF/RSET | 20 us | 1.67 | 2.15 | 1.51 | schematic |
 | Model INL against transistors, worst of 3 seeds | 0.25 LSB | 0.0037 | 0.0030 | 0.0081 | model and extracted |
 | SFDR at 1.001 MHz on the model, worst of 3 seeds (stretch) | 45 dBc | 58.0 | 56.3 | 58.9 | model |
 | Decoder mismatches / unknown bits after reset | 0 / 0 | 0 / 0 | | | RTL |
@@ -78,14 +78,14 @@ its unit currents by at most 0.83 % (one sigma) against its own limit of 1.5 %. 
 planted faults (a decoder column swap, a Miller capacitor left at one unit, the last column's CB
 tied to CT15, two trim bits' units exchanged, and a source site drawn as a tied dummy) is caught.
 
-That CI run took 90 minutes (5429 s) under `taskset -c 2,3`, so that `make test` gave
-signoff two jobs, against CI's limit of 120 and the 100 that we keep as a margin. For its first 26
-minutes it shared the machine with the same run of 099bce7, which lacked the last two cuts and
-took 92 minutes (5542 s), also SIGNOFF PASS. The two-core run of 2bda8e6, the first
-with the pair's rows, took 121 minutes, and that of b4b001a, before the pair, 98 minutes. A
-whole-DAC transient holds about 2.9 GB and the pair's about 6.5 GB, so `make test` limits
-signoff's jobs by free memory as well as cores. Where the time went and what cut it is in
-[doc/failures/ci-two-cores.md](doc/failures/ci-two-cores.md).
+The two-core CI run of commit 152163e, which adds power-down, the drawn switch cell's own
+configuration and the drawn cell's wiring on the switch array's lines, had not ended after 106 minutes under `taskset -c 0,1`
+(the pair's, power-down and fault runs were left; every row run until then had passed). That is inside CI's limit of 120 minutes but over the 100
+that we keep as a margin, so it is the first item open
+([doc/failures/ci-two-cores.md](doc/failures/ci-two-cores.md)). The figures of the dac, static,
+ripple, start-up and model rows above come from that run; the other rows are those of the run of
+d220ccc, which took 90 minutes (5429 s). A whole-DAC transient holds about 2.9 GB and the pair's
+about 6.5 GB, so `make test` limits signoff's jobs by free memory as well as cores.
 
 ## Blocks
 
@@ -145,7 +145,8 @@ Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow s
 
 ## Pending
 
-[signoff/pending](signoff/pending) lists what is not met or not built yet, and CI prints it. It
+[signoff/pending](signoff/pending) lists what is not met or not built yet, and CI prints it.
+Two-core CI of commit 152163e ran longer than 106 minutes, over the 100 minutes that we keep. It
 holds no row of the specification now. SIGNOFF OPEN would mean that every failing item is on that
 list. Outside the sign-off, these stay open:
 

@@ -166,3 +166,7 @@ Tried or measured on the way (one core each, signoff's flags):
   values for the new nodes from bench/gen_core_nodeset.tcl, bring ss_cold back (three static runs
   in 382 s against 375 s before power-down). At tt the operating point still steps gmin (static at
   tt 159 s against 128 s). Of the 43 static runs only the one at tt pays for it.
+
+A clean-clone run of commit 152163e under `taskset -c 0,1` had not ended after 106 minutes
+(the pair's, power-down and fault runs were left; every row run until then had passed), over the budget of 100 minutes. The static runs took 121 to 189 s each (gmin stepping at
+5 of the 40 seeds), and the switch cell's configuration ran beside the first dac runs.
