@@ -80,7 +80,7 @@ tied to CT15, two trim bits' units exchanged, and a source site drawn as a tied 
 
 The two-core CI run of commit 152163e, which adds power-down, the drawn switch cell's own
 configuration and the drawn cell's wiring on the switch array's lines, had not ended after 106 minutes under `taskset -c 0,1`
-(the pair's, power-down and fault runs were left; every row run until then had passed). That is inside CI's limit of 120 minutes but over the 100
+(the pair's, power-down and fault runs were left; the dac, static, ripple, start-up, step and model figures read by then were inside their limits). That is inside CI's limit of 120 minutes but over the 100
 that we keep as a margin, so it is the first item open
 ([doc/failures/ci-two-cores.md](doc/failures/ci-two-cores.md)). The figures of the dac, static,
 ripple, start-up and model rows above come from that run; the other rows are those of the run of

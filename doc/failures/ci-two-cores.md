@@ -168,5 +168,5 @@ Tried or measured on the way (one core each, signoff's flags):
   tt 159 s against 128 s). Of the 43 static runs only the one at tt pays for it.
 
 A clean-clone run of commit 152163e under `taskset -c 0,1` had not ended after 106 minutes
-(the pair's, power-down and fault runs were left; every row run until then had passed), over the budget of 100 minutes. The static runs took 121 to 189 s each (gmin stepping at
+(the pair's, power-down and fault runs were left; the dac, static, ripple, start-up, step and model figures read by then were inside their limits), over the budget of 100 minutes. The static runs took 121 to 189 s each (gmin stepping at
 5 of the 40 seeds), and the switch cell's configuration ran beside the first dac runs.
