@@ -119,12 +119,14 @@ trim units' bias, and the clock may run once the full scale has woken. The desig
 | Current from VDDA, VDDL and VCCD 20 us after PD rises | 5 uA at tt | 0.71 uA | 0.43 uA | 1.17 uA (printed) | schematic |
 | Decoder leakage from the kit's Liberty (printed) | | 0.0002 uA | | 0.48 uA | gate netlist |
 | PD falling to full scale within 1 %, worst of pulses of 0.1, 1 and 20 us, at -40 and 85 C | 10 us | 6.68 us | 7.77 us | 5.81 us | schematic |
-| Settled error of full-scale steps after a power-down | 0.5 LSB | 0.021 | | | extracted array |
-| Latch clock edges while PD is high and CLK runs | 0 | 0 | | | extracted array |
+| Settled error of full-scale steps after a power-down | 0.5 LSB | 0.021 | | | extracted array and cell |
+| Latch clock edges while PD is high and CLK runs | 0 | 0 | | | extracted array and cell |
 
-Figures from design runs (`signoff sim`) of commit 152163e's tree: the pd bench at every corner,
--40 and 85 C, holds the bias section with the clock gate and the line buffers; the pdrun bench is
-the whole DAC at tt. The current in power-down leaves out the switch array's leakage. The decoder's
+Figures from design runs (`signoff sim`, schematic bias blocks): the pd bench at every corner,
+-40 and 85 C, on the tree of commit 152163e, holds the bias section with the clock gate and the line
+buffers. The pdrun figures come from an earlier run of that bench at tt, with the extracted unit
+switch cell in every instance and eleven clock periods after the wake; the committed deck runs seven
+on the schematic cell, and its CI figures had not come in when this was written. The current in power-down leaves out the switch array's leakage. The decoder's
 leakage comes from a Yosys gate netlist of rtl/savtx_decoder.sv (48 cells) and the kit's Liberty at
 the nearest temperature and supply. After a 20 us pulse VSWH comes within 10 mV of its level 9.5 to
 12.6 us after PD falls, later than the full scale.
