@@ -417,3 +417,8 @@ on ``signoff/pending``.
      - None needed: after the changes of row 46 it read 63 mV, and which of them did it was not
        traced. Settling stays at 4.6 ns against 40 ns.
      - The dac runs at tt with the extracted cell named in doc/unit_sw_layout.md (outside CI).
+   * - 50
+     - Away from mid-scale the full scale follows VDDA above the reference loop's bandwidth.
+     - minor
+     - None: both ripple rows are set at mid-scale; the datasheet says so.
+     - ``ripple``, ``psrr10`` at code 64.

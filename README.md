@@ -46,8 +46,8 @@ the mismatch runs, the model, the pair and the plots.
 | Full scale at code 127 | 1.2319 to 1.3081 mA | 1.2746 | 1.2760 | 1.2774 | extracted |
 | DNL / INL, worst of 40 seeds | 0.5 / 1.0 LSB | | 0.036 / 0.277 | | extracted |
 | Full scale, lowest of 40 seeds | 1.2319 mA | | 1.2662 | | extracted |
-| Ripple at 1 MHz for 50 mV on VDDA | 2.5 mV | 0.42 | 0.53 | 0.34 | extracted |
-| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 73.3 | 71.2 | 75.6 | extracted |
+| Ripple at 1 MHz for 50 mV on VDDA at mid-scale | 2.5 mV | 0.42 | 0.53 | 0.34 | extracted |
+| Rejection of 10 MHz VDDA ripple at mid-scale (stretch) | 30 dB | 73.3 | 71.2 | 75.6 | extracted |
 | Reference loop phase margin, worst of -40/27/85 C | 55 deg | 78.8 | 82.3 | 74.2 | schematic |
 | Reference step overshoot | 5 % | 0.003 | 0.021 | 0.000 | schematic |
 | Start-up to 1 % of VREF/RSET | 20 us | 1.67 | 2.15 | 1.51 | schematic |

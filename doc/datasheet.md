@@ -65,13 +65,17 @@ are marked "schematic". Rows marked "printed" are figures that the benches print
 | Power from VDDA and VDDL, full-scale sine code | 6 mW at tt | 3.43 | 3.06 | 3.82 | extracted |
 | Power from VCCD (printed) | | 0.017 mW | 0.013 mW | 0.023 mW | extracted |
 | Hold margin at the latches (printed) | 1 ns in the timing plan | 2.22 ns | 4.11 ns | 1.75 ns | extracted |
-| Output ripple for 50 mV of 1 MHz on VDDA | 2.5 mV | 0.42 | 0.53 | 0.34 | extracted |
-| Rejection of 10 MHz VDDA ripple (stretch) | 30 dB | 79.7 | 75.1 | 85.2 | extracted |
+| Output ripple for 50 mV of 1 MHz on VDDA, mid-scale (code 64) | 2.5 mV | 0.42 | 0.53 | 0.34 | extracted |
+| Rejection of 10 MHz VDDA ripple, mid-scale (stretch) | 30 dB | 79.7 | 75.1 | 85.2 | extracted |
 | Reference loop phase margin at -40/27/85 C | 55 deg | 78.8/80.2/80.9 | 82.3/83.3/83.6 | 74.2/76.0/78.0 | schematic |
 | Reference step overshoot, worst of -40/27/85 C | 5 % | 0.003 | 0.021 | 0.000 | schematic |
 | Start-up to 1 % of VREF/RSET, worst of -40/27/85 C and two ramps | 20 us | 1.58 | 2.37 | 1.50 | schematic |
 | Model INL against transistor INL, worst of 3 seeds | 0.25 LSB | 0.0037 | 0.0030 | 0.0081 | model and extracted |
 | SFDR at 1.001 MHz, 20 MS/s, worst of 3 seeds (stretch) | 45 dBc | 58.0 | 56.3 | 58.9 | model |
+
+Both ripple figures hold at mid-scale only. Above the reference loop's bandwidth the full scale
+follows VDDA, so at codes 0 and 127 the 1 MHz ripple fails 2.5 mV and the 10 MHz rejection fails
+30 dB.
 
 Mismatch, 40 fixed seeds at ss_cold (extracted array):
 
